@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# step.py : settling, gain and overshoot of the step bench
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from riecomp import measure
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reads the step bench's record and prints its figures.")
+    parser.add_argument("--start", type=float, required=True, help="time of the input step, s")
+    parser.add_argument("--record", default=None, help="wrdata file (default: step.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--plot", default=None, help="write a PNG of the step here")
+    arguments = parser.parse_args()
+
+    record = Path(arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "step.txt")
+    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
+    output = vectors["holdp"] - vectors["holdn"]
+    source = vectors["inp"] - vectors["inn"]
+
+    # The held sample carries the switch's charge injection, so the
+    # previous level is read at the OTA outputs.
+    before = time <= arguments.start
+    initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    settle = measure.settling_time(time, output, arguments.start, initial=initial)
+    rise = measure.overshoot(time, output, arguments.start, initial=initial)
+
+    # gain from the input pins
+    tail = time >= time[-1] - measure.FINAL_FRACTION * (time[-1] - time[0])
+    gain = (output[tail].mean() - initial) / (source[tail].mean() - source[before][-1])
+
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"gain = {gain:.5f}")
+    print(f"overshoot_pct = {rise * 100:.5f}")
+
+    if arguments.plot:
+        plot(time, output, arguments.start, settle, Path(arguments.plot))
+
+
+def plot(time, output, start, settle, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    shown = time >= start - 20e-9
+    final = output[-max(1, len(output) // 50):].mean()
+    whole.plot((time[shown] - start) * 1e9, output[shown], color="tab:blue")
+    whole.set_ylabel("sampled output, V")
+    whole.grid(True, alpha=0.3)
+    detail.plot((time[shown] - start) * 1e9, (output[shown] - final) * 1e3, color="tab:blue")
+    band = 1e-3 * abs(final - output[time <= start][-1]) * 1e3
+    detail.axhline(band, color="tab:red", linestyle="--", linewidth=0.8)
+    detail.axhline(-band, color="tab:red", linestyle="--", linewidth=0.8)
+    detail.axvline(settle * 1e9, color="tab:green", linestyle=":", linewidth=0.8)
+    detail.set_ylim(-8 * band, 8 * band)
+    detail.set_ylabel("error, mV")
+    detail.set_xlabel("time after the input step, ns")
+    detail.grid(True, alpha=0.3)
+    whole.set_title(f"0.8 V differential step, code 4: settles to 0.1 % in {settle * 1e9:.0f} ns")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"step.py: {error}")

@@ -1,0 +1,461 @@
+# ----------------------------------------------------------------------------
+# measure.py : step, settling, loop-gain and distortion measurements
+# ----------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+FINAL_FRACTION       = 0.02     # tail of the record that gives the final level
+OVERSHOOT_FLOOR      = 2e-5     # smallest overshoot read as a resolvable Q
+PHASE_START_LIMIT    = 135.0    # deg, largest low-frequency loop-gain phase
+THD_POINTS_PER_CYCLE = 64
+
+_FOREIGN_CHARACTER = re.compile(r"[^0-9eE+\-.\s]")
+
+
+class MeasureError(ValueError):
+    """Raised when an input cannot give a trustworthy measurement."""
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _scalar(value, name):
+    if isinstance(value, bool):
+        raise MeasureError(f"{name} must be a number, not {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} must be finite, not {number}")
+    return number
+
+
+def _count(value, name, minimum):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise MeasureError(f"{name} must be an integer, not {value!r}")
+    if value < minimum:
+        raise MeasureError(f"{name} must be at least {minimum}, not {value}")
+    return int(value)
+
+
+def _array(values, name, minimum, dtype=float):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, not shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} points, at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} contains NaN or inf")
+    return array
+
+
+def _record(time, value, minimum, time_name="time", value_name="value", dtype=float):
+    time = _array(time, time_name, minimum)
+    value = _array(value, value_name, minimum, dtype)
+    if time.size != value.size:
+        raise MeasureError(
+            f"{time_name} has {time.size} points but {value_name} has {value.size}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{time_name} is not strictly increasing")
+    return time, value
+
+
+def _final_level(time, value):
+    # Time-weighted mean, because simulator steps are not uniform
+    begin = time[-1] - FINAL_FRACTION * (time[-1] - time[0])
+    inside = time > begin
+    times = np.concatenate(([begin], time[inside]))
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return area / (times[-1] - times[0]), begin
+
+
+def _step_levels(time, value, start, initial, final):
+    start = _scalar(start, "start")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(
+            f"start {start:g} is outside the record {time[0]:g} to {time[-1]:g}")
+
+    if initial is None:
+        initial = value[np.searchsorted(time, start, side="right") - 1]
+    else:
+        initial = _scalar(initial, "initial")
+
+    final_begin = None
+    if final is None:
+        final, final_begin = _final_level(time, value)
+        if start >= final_begin:
+            raise MeasureError(
+                f"start {start:g} lies in the tail {final_begin:g} to {time[-1]:g}"
+                " that gives the final level")
+    else:
+        final = _scalar(final, "final")
+
+    step = final - initial
+    if step == 0 or abs(step) <= 1e-12 * max(abs(initial), abs(final)):
+        raise MeasureError(f"step size is zero (initial {initial:g}, final {final:g})")
+    return start, float(initial), float(final), final_begin
+
+
+# ----------------------------------------------------------------------------
+# Simulator tables
+# ----------------------------------------------------------------------------
+
+def read_columns(path, count=None):
+    """Read a whitespace-separated numeric table, as written by ngspice wrdata.
+
+    Returns a 2-D float array with one row per sample. count, if given, is
+    the exact number of columns expected. Blank lines are skipped, and a
+    header line or any other non-numeric token raises MeasureError.
+    """
+    if count is not None:
+        count = _count(count, "count", 1)
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    width = len(rows[0])
+    for number, row in enumerate(rows, start=1):
+        if len(row) != width:
+            raise MeasureError(
+                f"{path}: data row {number} has {len(row)} columns, the first has {width}")
+    if count is not None and width != count:
+        raise MeasureError(f"{path} has {width} columns, {count} expected")
+
+    # Letters other than an exponent are refused before conversion, so that
+    # nan, inf and headers cannot reach the float parser.
+    match = _FOREIGN_CHARACTER.search(text)
+    if match:
+        raise MeasureError(f"{path} contains a non-numeric character {match.group()!r}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} contains an unparsable token: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} contains NaN or inf")
+    return table
+
+
+def read_vectors(path, names, complex_values=False):
+    """Read a wrdata file of len(names) vectors as (x, {name: y}).
+
+    wrdata repeats the scale before every vector, so a real vector takes two
+    columns (x y) and, with complex_values, a complex vector from an AC
+    analysis takes three (x real imaginary). Every scale column must equal
+    the first one.
+    """
+    if isinstance(names, str):
+        raise MeasureError("names must be a sequence of vector names, not one string")
+    names = list(names)
+    if not names:
+        raise MeasureError("names is empty")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"names repeat: {names}")
+
+    stride = 3 if complex_values else 2
+    table = read_columns(path, count=stride * len(names))
+
+    scale = table[:, 0]
+    vectors = {}
+    for index, name in enumerate(names):
+        column = stride * index
+        if not np.array_equal(table[:, column], scale):
+            raise MeasureError(f"{path}: the scale of {name} differs from the first scale")
+        if complex_values:
+            vectors[name] = table[:, column + 1] + 1j * table[:, column + 2]
+        else:
+            vectors[name] = table[:, column + 1]
+    return scale, vectors
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+def settling_time(time, value, start, band=1e-3, initial=None, final=None):
+    """Time from start after which |value - final| stays within band * |step|.
+
+    start is the instant the step is applied. initial defaults to the value
+    at the last sample at or before start, final to the time-weighted mean of
+    the last 2 % of the record. The last band crossing is interpolated
+    linearly between samples. Raises MeasureError if the record ends out of
+    band, or, with the default final level, if the response leaves the band
+    inside the tail that the final level is taken from.
+    """
+    time, value = _record(time, value, 3)
+    band = _scalar(band, "band")
+    if not 0 < band < 1:
+        raise MeasureError(f"band must lie between 0 and 1, not {band:g}")
+    start, initial, final, final_begin = _step_levels(time, value, start, initial, final)
+    limit = band * abs(final - initial)
+
+    # Error trace from the step
+    after = time > start
+    times = np.concatenate(([start], time[after]))
+    errors = np.concatenate(([np.interp(start, time, value)], value[after])) - final
+    outside = np.abs(errors) > limit
+    if outside[-1]:
+        raise MeasureError(
+            f"not settled at the end of the record (error {errors[-1]:.3g},"
+            f" band {limit:.3g})")
+    if not outside.any():
+        return 0.0
+
+    # Last band crossing
+    last = np.flatnonzero(outside)[-1]
+    level = math.copysign(limit, errors[last])
+    fraction = (level - errors[last]) / (errors[last + 1] - errors[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    if final_begin is not None and crossing >= final_begin:
+        raise MeasureError(
+            f"response leaves the band at {crossing:g}, inside the tail that gives"
+            " the final level, so the record is too short")
+    return float(crossing - start)
+
+
+def overshoot(time, value, start, initial=None, final=None):
+    """Peak excursion beyond final after start, in the step's direction.
+
+    The result is a fraction of |final - initial|, and 0.0 where the response
+    never passes final. A falling step's overshoot is its minimum below
+    final. Levels default as in settling_time.
+    """
+    time, value = _record(time, value, 3)
+    start, initial, final, _ = _step_levels(time, value, start, initial, final)
+    step = final - initial
+
+    excursion = math.copysign(1.0, step) * (value[time >= start] - final)
+    peak = float(np.max(excursion))
+    if peak <= 0:
+        return 0.0
+    return peak / abs(step)
+
+
+# ----------------------------------------------------------------------------
+# Pole Q and trim code
+# ----------------------------------------------------------------------------
+
+def q_from_overshoot(fraction, floor=OVERSHOOT_FLOOR):
+    """Q of the second-order step response with this fractional overshoot.
+
+    zeta = -ln(os) / sqrt(pi^2 + ln(os)^2) and Q = 1 / (2 zeta), after
+    "EE 435 Lecture 16: Compensation", section "Relationship between pole Q
+    and phase margin". An overshoot at or below floor cannot be resolved and
+    gives 0.0, which means Q at or below 0.5. A caller must treat 0.0 as
+    meeting an upper Q limit and as failing a lower one of 0.5 or more.
+    """
+    fraction = _scalar(fraction, "overshoot")
+    floor = _scalar(floor, "floor")
+    if fraction < 0:
+        raise MeasureError(f"overshoot must not be negative, not {fraction:g}")
+    if fraction >= 1:
+        raise MeasureError(f"overshoot must be below 1, not {fraction:g}")
+    if not 0 <= floor < 1:
+        raise MeasureError(f"floor must lie in [0, 1), not {floor:g}")
+    if fraction <= floor:
+        return 0.0
+
+    logarithm = math.log(fraction)
+    zeta = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return 1.0 / (2.0 * zeta)
+
+
+def overshoot_from_q(q):
+    """Fractional step overshoot of a second-order pair of quality factor q.
+
+    Returns 0.0 for q at or below 0.5, where the pair does not ring.
+    """
+    q = _scalar(q, "q")
+    if q < 0:
+        raise MeasureError(f"q must not be negative, not {q:g}")
+    if q <= 0.5:
+        return 0.0
+    zeta = 1.0 / (2.0 * q)
+    return math.exp(-math.pi * zeta / math.sqrt(1.0 - zeta ** 2))
+
+
+def smallest_code(q_by_code, q_max=0.6):
+    """Smallest code whose Q is at or below q_max, returned as (code, q).
+
+    q_by_code is indexed by trim code and holds values from
+    q_from_overshoot, so 0.0 (no resolvable overshoot) meets the limit.
+    Raises MeasureError if no code does.
+    """
+    q_values = _array(q_by_code, "q_by_code", 1)
+    q_max = _scalar(q_max, "q_max")
+    if np.any(q_values < 0):
+        raise MeasureError(f"q_by_code holds a negative Q: {q_values.tolist()}")
+
+    meeting = np.flatnonzero(q_values <= q_max)
+    if meeting.size == 0:
+        raise MeasureError(f"no code reaches Q <= {q_max:g}: {q_values.tolist()}")
+    code = int(meeting[0])
+    return code, float(q_values[code])
+
+
+def worst(values, sense):
+    """(index, value) of the smallest entry for sense "min", largest for "max".
+
+    The first index is returned when the worst value repeats.
+    """
+    values = _array(values, "values", 1)
+    if sense == "min":
+        index = int(np.argmin(values))
+    elif sense == "max":
+        index = int(np.argmax(values))
+    else:
+        raise MeasureError(f'sense must be "min" or "max", not {sense!r}')
+    return index, float(values[index])
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def middlebrook(tv, ti):
+    """Loop gain T = (tv ti - 1) / (tv + ti + 2) from Tian's two probe runs.
+
+    The loop is broken by a series probe source between the driving side
+    (node X) and the loaded side (node Y). In the voltage run the probe
+    voltage is v(Y) - v(X), and tv = -v(X) / v(Y). In the current run the
+    probe voltage is zero and a unit current is injected into the joined
+    node, and ti = i_X / i_Y, where i_X and i_Y flow from that node into the
+    driving side and into the loaded side. A negative-feedback loop then has
+    a positive T at low frequency.
+    """
+    tv = _array(tv, "tv", 1, complex)
+    ti = _array(ti, "ti", 1, complex)
+    if tv.size != ti.size:
+        raise MeasureError(f"tv has {tv.size} points but ti has {ti.size}")
+
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("tv + ti + 2 is zero, the loop gain is undefined")
+    return (tv * ti - 1) / denominator
+
+
+def _unity_crossing(freq, gain):
+    freq, gain = _record(freq, gain, 2, "freq", "gain", complex)
+    if freq[0] <= 0:
+        raise MeasureError(f"freq must be positive, not {freq[0]:g}")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("gain is zero at some frequency")
+
+    level = np.log(magnitude)
+    if level[0] <= 0:
+        raise MeasureError(f"|gain| starts at {magnitude[0]:.3g}, not above 1")
+    falling = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    rising = np.flatnonzero((level[:-1] <= 0) & (level[1:] > 0))
+    if falling.size == 0:
+        raise MeasureError("|gain| never falls through 1")
+
+    # A loop gain that returns above 1 has several crossovers, and one
+    # figure would hide the worse of them.
+    if rising.size:
+        raise MeasureError(
+            f"|gain| rises through 1 again near {freq[rising[0] + 1]:g}")
+
+    index = int(falling[0])
+    fraction = level[index] / (level[index] - level[index + 1])
+    return freq, gain, index, fraction
+
+
+def crossover(freq, gain):
+    """Frequency where |gain| falls through 1, interpolated in log-log."""
+    freq, _, index, fraction = _unity_crossing(freq, gain)
+    logarithm = np.log(freq[index]) + fraction * np.log(freq[index + 1] / freq[index])
+    return float(np.exp(logarithm))
+
+
+def phase_margin(freq, gain):
+    """180 plus the unwrapped phase of gain in degrees at the crossover.
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback
+    loop gain lies near 0 degrees (or -90 for an integrating loop). A phase
+    beyond +-135 degrees there means the sign of the loop gain is inverted,
+    and raises MeasureError. The phase is interpolated linearly in log
+    frequency.
+    """
+    freq, gain, index, fraction = _unity_crossing(freq, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > PHASE_START_LIMIT:
+        raise MeasureError(
+            f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency,"
+            " which is positive feedback")
+
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180.0 + crossing_phase)
+
+
+# ----------------------------------------------------------------------------
+# Distortion
+# ----------------------------------------------------------------------------
+
+def thd_db(time, value, frequency, periods, harmonics=9, start=None):
+    """THD in dB of a coherent record of whole periods of frequency.
+
+    The window holds the last periods periods of the record, or begins at
+    start. It is resampled by linear interpolation onto a uniform grid of a
+    power-of-two count of points (at least 64 a period, and no fewer than the
+    samples inside it), the mean is removed, and the spectrum is taken with
+    no window. Harmonics 2 to harmonics are summed in power against the
+    fundamental.
+    """
+    time, value = _record(time, value, 3)
+    frequency = _scalar(frequency, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"frequency must be positive, not {frequency:g}")
+    periods = _count(periods, "periods", 1)
+    harmonics = _count(harmonics, "harmonics", 2)
+
+    # Window of whole periods
+    duration = periods / frequency
+    if time[-1] - time[0] < duration * (1 - 1e-9):
+        raise MeasureError(
+            f"record lasts {time[-1] - time[0]:g}, {periods} periods need {duration:g}")
+    if start is None:
+        begin = max(time[-1] - duration, time[0])
+    else:
+        begin = _scalar(start, "start")
+        if begin < time[0] or begin + duration > time[-1] + 1e-9 * duration:
+            raise MeasureError(
+                f"window {begin:g} to {begin + duration:g} is outside the record"
+                f" {time[0]:g} to {time[-1]:g}")
+
+    # Uniform resampling
+    inside = np.count_nonzero((time >= begin) & (time < begin + duration))
+    points = 1 << math.ceil(math.log2(max(THD_POINTS_PER_CYCLE * periods, inside)))
+    if harmonics * periods >= points // 2:
+        raise MeasureError(f"harmonic {harmonics} lies above the Nyquist frequency")
+    grid = begin + duration * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+
+    # Spectrum
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[periods]
+    strongest = int(np.argmax(spectrum[1:])) + 1
+    if strongest != periods or fundamental == 0:
+        raise MeasureError(
+            f"the largest spectral line is at {strongest * frequency / periods:g} Hz,"
+            f" not at the fundamental {frequency:g} Hz")
+    power = np.sum(spectrum[periods * np.arange(2, harmonics + 1)] ** 2)
+    if power == 0:
+        raise MeasureError("harmonic power is exactly zero, THD is not resolvable")
+    return float(10.0 * np.log10(power / fundamental ** 2))

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* bias.sp : cascode bias lines from the reference current
+* ----------------------------------------------------------------------------
+* Every branch is fed from the plain diodes xmn0 and xmp0, so no branch waits
+* on a cascode bias that it helps to make and the block needs no start-up.
+* Unit current 10 uA. NMOS unit nfet_01v8 5/1, PMOS unit pfet_01v8_lvt 5/1.
+
+.subckt bias vdd vss ibias nbias ncasc pbias pcasc
+
+* reference diode, takes ibias
+xmn0  ibias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PMOS diode from the reference
+xmn5  pb0   ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp0  pb0   pb0   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ncasc: weak diode, one unit current
+* sized in simulation for 0.2 to 0.3 V across the units below
+xmp5  ncasc pb0   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn2  ncasc ncasc vss   vss  sky130_fd_pr__nfet_01v8     w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nbias: wide-swing reference, its unit held at the cascode's Vds
+xmp6  nbias pb0   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn1c nbias ncasc nx1   vss  sky130_fd_pr__nfet_01v8     w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn1  nx1   nbias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* pcasc: weak PMOS diode, 0.2 to 0.3 V across the PMOS units
+xmn6  pcasc ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp2  pcasc pcasc vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pbias: wide-swing PMOS reference
+xmn7  pbias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp1c pbias pcasc px1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp1  px1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* estimated wire loads
+cw1 nbias vss 10f
+cw2 ncasc vss 10f
+cw3 pbias vss 10f
+cw4 pcasc vss 10f
+
+.ends bias

@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------------
+* feedback.sp : input and feedback resistors, beta = 1/3
+* ----------------------------------------------------------------------------
+* Rin is one 8 kOhm unit and Rf two units in series, so the gain is set by
+* a ratio of equal units. Each side's Rf returns from the opposite output.
+
+.subckt feedback inp inn sump sumn outp outn vss
+
+* input resistors
+xrip  inp  sump vss sky130_fd_pr__res_high_po_1p41 l=33.5
+xrin  inn  sumn vss sky130_fd_pr__res_high_po_1p41 l=33.5
+
+* feedback resistors
+xrfp1 sump fp   vss sky130_fd_pr__res_high_po_1p41 l=33.5
+xrfp2 fp   outn vss sky130_fd_pr__res_high_po_1p41 l=33.5
+xrfn1 sumn fn   vss sky130_fd_pr__res_high_po_1p41 l=33.5
+xrfn2 fn   outp vss sky130_fd_pr__res_high_po_1p41 l=33.5
+
+* estimated wire loads
+cw1 sump vss 10f
+cw2 sumn vss 10f
+
+.ends feedback

@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* stage2.sp : PMOS common source with cascoded NMOS sink
+* ----------------------------------------------------------------------------
+
+.subckt stage2 vdd vss o1 out nbias ncasc
+
+* common source, 80 uA
+* gm5 near 0.7 mS puts p2 at about 3 fu for a Q of 0.55 into 2.3 pF
+* lvt, because pfet_01v8 needs over 1.2 V of VSG at ss_cold
+xm5   out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.7 nf=4 ad=5.22 as=7.83 pd=37.2 ps=55.7
+
+* sink, eight units
+xm7   a7   nbias vss vss sky130_fd_pr__nfet_01v8     w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xm7c  out  ncasc a7  vss sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+* estimated wire loads
+cw1 out  vss 15f
+cw2 a7   vss 5f
+
+.ends stage2

@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* trim_bank.sp : Miller nulling resistor and switched capacitor bank
+* ----------------------------------------------------------------------------
+* Cc = (5 + code) Cu. The switches sit at o1, the quietest node of the
+* bank, and use lvt devices because o1 is near 0.8 V at ss_cold, where
+* standard-threshold gates barely conduct. Each gate is scaled with its
+* capacitor, so every branch has the same time constant.
+
+.subckt trim_bank vdd vss o1 out t0 t0b t1 t1b t2 t2b
+
+* nulling resistor, about 1.2/gm5
+xrz   out  z    vss sky130_fd_pr__res_high_po_1p41 l=6
+
+* fixed part, five units
+* top plate first, bottom plate on z to keep its substrate load off o1
+xc0a  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc0b  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc0c  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc0d  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc0e  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+
+* bit 0, one unit
+xc1a  b0   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xn0   b0   t0   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp0   b0   t0b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* bit 1, two units
+xc2a  b1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc2b  b1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xn1   b1   t1   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xp1   b1   t1b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* bit 2, four units
+xc4a  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc4b  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc4c  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xc4d  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xn2   b2   t2   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+xp2   b2   t2b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+
+* estimated wire loads
+cw1 z    vss 10f
+cw2 b0   vss 2f
+cw3 b1   vss 3f
+cw4 b2   vss 5f
+
+.ends trim_bank

@@ -1,0 +1,707 @@
+# ----------------------------------------------------------------------------
+# test_measure.py : measurement library against known answers
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+import scipy.optimize
+import scipy.signal
+
+from riecomp import measure
+
+
+NATURAL_FREQUENCY = 2 * math.pi * 10e6     # rad/s
+STEP_START        = 150e-9
+RECORD_END        = 1.5e-6
+MEAN_SAMPLE_STEP  = 0.5e-9
+
+
+# ----------------------------------------------------------------------------
+# Reference signals
+# ----------------------------------------------------------------------------
+
+def uneven_grid(begin, end, mean_step, seed):
+    """Rising time grid with steps spread from 0.5 to 1.5 times mean_step."""
+    generator = np.random.default_rng(seed)
+    count = int((end - begin) / mean_step) + 1
+    steps = generator.uniform(0.5, 1.5, count)
+    steps *= (end - begin) / steps.sum()
+    return begin + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def second_order_unit_step(elapsed, zeta, natural):
+    elapsed = np.maximum(elapsed, 0.0)
+    if zeta < 1:
+        damped = natural * math.sqrt(1 - zeta ** 2)
+        envelope = np.exp(-zeta * natural * elapsed) / math.sqrt(1 - zeta ** 2)
+        return 1 - envelope * np.sin(damped * elapsed + math.acos(zeta))
+    root = math.sqrt(zeta ** 2 - 1)
+    slow = natural * (zeta - root)
+    fast = natural * (zeta + root)
+    return 1 - (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
+
+
+def step_record(response, initial, size, seed=1):
+    time = uneven_grid(0.0, RECORD_END, MEAN_SAMPLE_STEP, seed)
+    unit = np.where(time >= STEP_START, response(time - STEP_START), 0.0)
+    return time, initial + size * unit
+
+
+def exact_settling(error, band_limit, horizon, points=200001):
+    """Last time |error| equals band_limit, by a dense scan and a root search."""
+    elapsed = np.linspace(0.0, horizon, points)
+    outside = np.abs(error(elapsed)) > band_limit
+    last = np.flatnonzero(outside)[-1]
+    return scipy.optimize.brentq(
+        lambda value: abs(error(value)) - band_limit,
+        elapsed[last], elapsed[last + 1], xtol=1e-18, rtol=1e-14)
+
+
+def q_of_overshoot(fraction):
+    logarithm = math.log(fraction)
+    zeta = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return 1 / (2 * zeta)
+
+
+def third_order_unit_step(zeta, pole_ratio):
+    """Step response of a second-order pair and a real pole, time in 1/natural."""
+    numerator = [pole_ratio]
+    denominator = np.polymul(np.polymul([1, 2 * zeta, 1], [1, pole_ratio]), [1, 0])
+    residues, poles, _ = scipy.signal.residue(numerator, denominator)
+
+    def response(normalised):
+        normalised = np.atleast_1d(np.maximum(normalised, 0.0))
+        terms = residues[:, None] * np.exp(poles[:, None] * normalised[None, :])
+        return np.real(terms.sum(axis=0))
+    return response
+
+
+# ----------------------------------------------------------------------------
+# Second-order step
+# ----------------------------------------------------------------------------
+
+EDGES = [
+    pytest.param(0.5, 0.8, id="rising"),
+    pytest.param(1.3, -0.8, id="falling"),
+    pytest.param(1.2, -0.35, id="falling-small"),
+]
+
+
+@pytest.mark.parametrize("initial, size", EDGES)
+@pytest.mark.parametrize("zeta", [0.6, 0.8, 0.9])
+def test_second_order_step(zeta, initial, size):
+    time, value = step_record(
+        lambda elapsed: second_order_unit_step(elapsed, zeta, NATURAL_FREQUENCY),
+        initial, size)
+
+    band = 1e-3
+    expected_settling = exact_settling(
+        lambda elapsed: size * (second_order_unit_step(elapsed, zeta, NATURAL_FREQUENCY) - 1),
+        band * abs(size), 1e-6)
+    expected_overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+    settling = measure.settling_time(time, value, STEP_START, band)
+    assert settling == pytest.approx(expected_settling, rel=0.01)
+
+    fraction = measure.overshoot(time, value, STEP_START)
+    assert fraction == pytest.approx(expected_overshoot, rel=0.01)
+    assert measure.q_from_overshoot(fraction) == pytest.approx(1 / (2 * zeta), rel=0.01)
+
+
+def test_settling_levels_given_explicitly():
+    zeta = 0.7
+    time, value = step_record(
+        lambda elapsed: second_order_unit_step(elapsed, zeta, NATURAL_FREQUENCY), 0.2, 0.8)
+    expected = exact_settling(
+        lambda elapsed: 0.8 * (second_order_unit_step(elapsed, zeta, NATURAL_FREQUENCY) - 1),
+        1e-2 * 0.8, 1e-6)
+
+    settling = measure.settling_time(time, value, STEP_START, band=1e-2, initial=0.2, final=1.0)
+    assert settling == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_is_not_quantised_to_the_grid():
+    # A coarse grid must still give the interpolated crossing
+    zeta = 0.8
+    time = np.linspace(0.0, RECORD_END, 751)
+    unit = np.where(time >= STEP_START,
+                    second_order_unit_step(time - STEP_START, zeta, NATURAL_FREQUENCY), 0.0)
+    expected = exact_settling(
+        lambda elapsed: second_order_unit_step(elapsed, zeta, NATURAL_FREQUENCY) - 1,
+        1e-3, 1e-6)
+
+    settling = measure.settling_time(time, unit, STEP_START)
+    assert settling == pytest.approx(expected, rel=0.01)
+    assert not np.any(np.isclose(STEP_START + settling, time, rtol=0, atol=1e-12))
+
+
+# ----------------------------------------------------------------------------
+# Third-order step
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("zeta", [0.5, 0.6])
+def test_third_order_q_follows_overshoot(zeta):
+    response = third_order_unit_step(zeta, 8.0)
+
+    dense = np.linspace(0.0, 40.0, 400001)
+    reference_overshoot = response(dense).max() - 1
+    reference_q = q_of_overshoot(reference_overshoot)
+    pair_q = 1 / (2 * zeta)
+    assert abs(reference_q - pair_q) / pair_q > 2e-3
+
+    time, value = step_record(
+        lambda elapsed: response(NATURAL_FREQUENCY * elapsed), 0.5, 0.8, seed=3)
+    fraction = measure.overshoot(time, value, STEP_START)
+    q = measure.q_from_overshoot(fraction)
+
+    assert fraction == pytest.approx(reference_overshoot, rel=2e-3)
+    assert q == pytest.approx(reference_q, rel=2e-4)
+
+
+# ----------------------------------------------------------------------------
+# Steps without overshoot
+# ----------------------------------------------------------------------------
+
+NO_OVERSHOOT = [
+    pytest.param(lambda elapsed: 1 - np.exp(-elapsed / 20e-9), id="first-order"),
+    pytest.param(lambda elapsed: second_order_unit_step(elapsed, 1.2, NATURAL_FREQUENCY),
+                 id="zeta-1.2"),
+]
+
+
+@pytest.mark.parametrize("response", NO_OVERSHOOT)
+@pytest.mark.parametrize("initial, size", EDGES)
+def test_step_without_overshoot(response, initial, size):
+    time, value = step_record(response, initial, size)
+
+    fraction = measure.overshoot(time, value, STEP_START)
+    assert fraction == pytest.approx(0.0, abs=1e-12)
+
+    q = measure.q_from_overshoot(fraction)
+    assert q == 0.0
+    assert measure.smallest_code([0.9, 0.7, q]) == (2, 0.0)
+
+
+def test_first_order_settling():
+    time, value = step_record(lambda elapsed: 1 - np.exp(-elapsed / 20e-9), 0.5, 0.8)
+    expected = 20e-9 * math.log(1e3)
+    assert measure.settling_time(time, value, STEP_START) == pytest.approx(expected, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Q from overshoot
+# ----------------------------------------------------------------------------
+
+def test_q_from_overshoot_known_values():
+    # zeta = 1/sqrt(2) gives an overshoot of exactly exp(-pi)
+    assert measure.q_from_overshoot(math.exp(-math.pi)) == pytest.approx(1 / math.sqrt(2))
+    assert measure.overshoot_from_q(1 / math.sqrt(2)) == pytest.approx(math.exp(-math.pi))
+    assert measure.overshoot_from_q(1.0) == pytest.approx(math.exp(-math.pi / math.sqrt(3)))
+
+
+@pytest.mark.parametrize("q", [0.51, 0.55, 0.6, 0.8, 2.0, 5.0])
+def test_q_round_trip(q):
+    fraction = measure.overshoot_from_q(q)
+    assert measure.q_from_overshoot(fraction, floor=0.0) == pytest.approx(q, rel=1e-9)
+
+
+def test_q_below_floor_reads_zero():
+    # Q = 0.51 rings by about 2e-7, far below the default floor
+    assert measure.overshoot_from_q(0.51) < 2e-5
+    assert measure.q_from_overshoot(measure.overshoot_from_q(0.51)) == 0.0
+    assert measure.q_from_overshoot(measure.overshoot_from_q(0.55)) == pytest.approx(0.55)
+
+
+def test_q_floor():
+    assert measure.q_from_overshoot(0.0) == 0.0
+    assert measure.q_from_overshoot(2e-5) == 0.0
+    assert measure.q_from_overshoot(1e-3, floor=1e-3) == 0.0
+    assert 0.5 < measure.q_from_overshoot(2.1e-5) < 0.53
+    assert measure.overshoot_from_q(0.5) == 0.0
+    assert measure.overshoot_from_q(0.3) == 0.0
+    assert measure.overshoot_from_q(0.0) == 0.0
+
+
+@pytest.mark.parametrize("fraction", [-1e-6, 1.0, 1.5, float("nan"), float("inf"), "0.1x", None])
+def test_q_from_overshoot_rejects(fraction):
+    with pytest.raises(measure.MeasureError):
+        measure.q_from_overshoot(fraction)
+
+
+@pytest.mark.parametrize("q", [-0.1, float("nan"), float("inf")])
+def test_overshoot_from_q_rejects(q):
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_from_q(q)
+
+
+# ----------------------------------------------------------------------------
+# Trim code choice and worst case
+# ----------------------------------------------------------------------------
+
+def test_overdamped_bank():
+    code, q = measure.smallest_code([0.0] * 8)
+    assert code == 0
+    assert q == 0.0
+    assert not 0.5 <= q <= 0.6
+
+
+@pytest.mark.parametrize("q_by_code, expected", [
+    ([0.9, 0.7, 0.58, 0.52, 0.0, 0.0, 0.0, 0.0], (2, 0.58)),
+    ([0.0, 0.0, 0.0, 0.0, 0.52, 0.58, 0.7, 0.9], (0, 0.0)),
+    ([0.95, 0.8, 0.66, 0.61, 0.59, 0.55, 0.0, 0.0], (4, 0.59)),
+    ([0.95, 0.8, 0.66, 0.6, 0.61, 0.55, 0.0, 0.0], (3, 0.6)),
+    ([0.55, 0.95, 0.8, 0.66, 0.61, 0.59, 0.0, 0.0], (0, 0.55)),
+])
+def test_smallest_code(q_by_code, expected):
+    assert measure.smallest_code(q_by_code) == expected
+
+
+def test_smallest_code_limit():
+    bank = [0.9, 0.7, 0.58, 0.52, 0.0, 0.0, 0.0, 0.0]
+    assert measure.smallest_code(bank, q_max=0.55) == (3, 0.52)
+    assert measure.smallest_code(bank, q_max=0.75) == (1, 0.7)
+
+
+@pytest.mark.parametrize("q_by_code", [
+    [0.9, 0.8, 0.7, 0.65, 0.62, 0.61, 0.605, 0.7],
+    [],
+    [0.9, float("nan"), 0.5],
+    [0.9, -0.1, 0.5],
+])
+def test_smallest_code_rejects(q_by_code):
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_code(q_by_code)
+
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ([5.0, 2.0, 9.0, 4.0], "min", (1, 2.0)),
+    ([4.0, 9.0, 2.0, 5.0], "min", (2, 2.0)),
+    ([5.0, 2.0, 9.0, 4.0], "max", (2, 9.0)),
+    ([4.0, 9.0, 2.0, 5.0], "max", (1, 9.0)),
+    ([-3.0, -7.0], "min", (1, -7.0)),
+    ([-7.0, -3.0], "max", (1, -3.0)),
+])
+def test_worst(values, sense, expected):
+    assert measure.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense", [
+    ([], "min"),
+    ([1.0, float("nan")], "max"),
+    ([1.0, 2.0], "minimum"),
+    ([1.0, 2.0], None),
+])
+def test_worst_rejects(values, sense):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values, sense)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+# Driver: a current gm(s) * v_in flows into node X, with gm(s) = -gm0/(1 + s/p1)
+# and v_in = k v(Y). Node X has go and Cx to ground, node Y has gl and Cy.
+GM0   = 1e-3
+POLE1 = 2 * math.pi * 50e6
+GO    = 1e-5
+GL    = 1e-4
+CX    = 1e-12
+CY    = 2e-12
+K     = 1 / 3
+
+
+def probe_runs(frequency):
+    """tv and ti of the probed loop, from nodal analysis at one frequency."""
+    s = 2j * math.pi * frequency
+    transconductance = -GM0 / (1 + s / POLE1) * K
+    admittance_x = GO + s * CX
+    admittance_y = GL + s * CY
+
+    # Unknowns v(X), v(Y) and the probe current from X to Y
+    nodal = np.array([
+        [admittance_x, -transconductance, 1],
+        [0, admittance_y, -1],
+        [-1, 1, 0],
+    ], dtype=complex)
+
+    voltage_x, voltage_y, _ = np.linalg.solve(nodal, [0, 0, 1])
+    tv = -voltage_x / voltage_y
+
+    voltage_x, voltage_y, _ = np.linalg.solve(nodal, [0, 1, 0])
+    current_x = admittance_x * voltage_x - transconductance * voltage_y
+    current_y = admittance_y * voltage_y
+    assert current_x + current_y == pytest.approx(1.0, rel=1e-12)
+    ti = current_x / current_y
+    return tv, ti
+
+
+def test_middlebrook_matches_return_ratio():
+    frequency = np.logspace(0, 10, 201)
+    runs = np.array([probe_runs(point) for point in frequency])
+    tv, ti = runs[:, 0], runs[:, 1]
+
+    s = 2j * math.pi * frequency
+    expected = GM0 * K / ((1 + s / POLE1) * (GO + GL + s * (CX + CY)))
+    loop_gain = measure.middlebrook(tv, ti)
+
+    assert np.max(np.abs(loop_gain / expected - 1)) < 1e-9
+    assert loop_gain[0].real > 0
+    assert np.max(np.abs(tv / expected - 1)) > 0.01
+    assert np.max(np.abs(ti / expected - 1)) > 0.01
+
+
+def test_middlebrook_rejects():
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook([1.0, complex("nan")], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook([-1.0], [-1.0])
+
+
+@pytest.mark.parametrize("unity, pole2", [
+    (2 * math.pi * 100e6, 2 * math.pi * 150e6),
+    (2 * math.pi * 100e6, 2 * math.pi * 400e6),
+    (2 * math.pi * 30e6, 2 * math.pi * 20e6),
+])
+def test_two_pole_crossover_and_margin(unity, pole2):
+    frequency = np.logspace(3, 10, 7 * 40 + 1)
+    s = 2j * math.pi * frequency
+    gain = unity / (s * (1 + s / pole2))
+
+    crossing = math.sqrt(pole2 ** 2 / 2 * (math.sqrt(1 + 4 * unity ** 2 / pole2 ** 2) - 1))
+    margin = 90 - math.degrees(math.atan(crossing / pole2))
+
+    assert measure.crossover(frequency, gain) == pytest.approx(crossing / (2 * math.pi), rel=0.005)
+    assert measure.phase_margin(frequency, gain) == pytest.approx(margin, abs=0.1)
+
+
+def test_three_pole_margin_below_zero():
+    # Crossover phase lies beyond -180, so it is wrong unless unwrapped
+    dc_gain = 1e4
+    poles = 2 * math.pi * np.array([10e3, 5e6, 20e6])
+    frequency = np.logspace(2, 10, 8 * 50 + 1)
+
+    def loop(omega):
+        return dc_gain / np.prod(1 + 1j * np.asarray(omega)[..., None] / poles, axis=-1)
+
+    crossing = scipy.optimize.brentq(lambda omega: abs(loop(omega)) - 1, poles[0], 1e10)
+    margin = 180 - math.degrees(np.sum(np.arctan(crossing / poles)))
+    assert margin < -10
+
+    gain = loop(2 * math.pi * frequency)
+    assert measure.crossover(frequency, gain) == pytest.approx(crossing / (2 * math.pi), rel=0.005)
+    assert measure.phase_margin(frequency, gain) == pytest.approx(margin, abs=0.1)
+
+
+def test_margin_of_middlebrook_loop():
+    frequency = np.logspace(0, 10, 10 * 40 + 1)
+    runs = np.array([probe_runs(point) for point in frequency])
+    loop_gain = measure.middlebrook(runs[:, 0], runs[:, 1])
+
+    def magnitude(omega):
+        s = 1j * omega
+        return abs(GM0 * K / ((1 + s / POLE1) * (GO + GL + s * (CX + CY)))) - 1
+
+    crossing = scipy.optimize.brentq(magnitude, 1.0, 1e11)
+    pole_load = (GO + GL) / (CX + CY)
+    margin = 180 - math.degrees(math.atan(crossing / POLE1) + math.atan(crossing / pole_load))
+
+    assert measure.phase_margin(frequency, loop_gain) == pytest.approx(margin, abs=0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -loop_gain)
+
+
+def test_loop_gain_rejects():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * math.pi * frequency
+    two_pole = 2 * math.pi * 1e6 / (s * (1 + s / (2 * math.pi * 3e6)))
+
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency, two_pole / 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency, 1e6 + 0 * s)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole / 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency[::-1], two_pole)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency[:-1], two_pole)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(-frequency[::-1], two_pole)
+
+    # A second crossover from a resonance above the first
+    peaked = two_pole * (1 + 1e5 * np.exp(-np.log10(frequency / 300e6) ** 2 / 0.01))
+    assert np.abs(peaked[-20:]).max() > 1
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency, peaked)
+
+
+# ----------------------------------------------------------------------------
+# Distortion
+# ----------------------------------------------------------------------------
+
+TONE      = 100e3
+AMPLITUDE = 0.4
+
+
+def tone_record(third_db, fifth_db, periods=6, seed=5, lead=None):
+    time = uneven_grid(0.0, periods / TONE, 1 / (TONE * 1000), seed)
+    phase = 2 * math.pi * TONE * time
+    value = 0.9 + AMPLITUDE * np.sin(phase + 0.3)
+    if third_db is not None:
+        value += AMPLITUDE * 10 ** (third_db / 20) * np.sin(3 * phase + 1.1)
+    if fifth_db is not None:
+        value += AMPLITUDE * 10 ** (fifth_db / 20) * np.sin(5 * phase - 0.4)
+    if lead is not None:
+        value = np.where(time < lead, np.clip(value, 0.6, 1.2), value)
+    return time, value
+
+
+def test_thd_known_harmonics():
+    time, value = tone_record(-70, -80)
+    expected = 20 * math.log10(math.sqrt(1e-7 + 1e-8))
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(expected, abs=0.3)
+
+
+def test_thd_doubled_harmonics_read_6_db_higher():
+    time, value = tone_record(-70, -80)
+    base = measure.thd_db(time, value, TONE, 4)
+    time, value = tone_record(-70 + 20 * math.log10(2), -80 + 20 * math.log10(2))
+    doubled = measure.thd_db(time, value, TONE, 4)
+    assert doubled - base == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_thd_third_doubled_alone():
+    time, value = tone_record(-70 + 20 * math.log10(2), -80)
+    expected = 20 * math.log10(math.sqrt(4e-7 + 1e-8))
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(expected, abs=0.3)
+
+
+def test_thd_pure_sine():
+    time, value = tone_record(None, None)
+    assert measure.thd_db(time, value, TONE, 4) < -100
+
+
+def test_thd_window_position():
+    # The first two periods are clipped, the last four are clean
+    time, value = tone_record(-70, -80, lead=2 / TONE)
+    clean = 20 * math.log10(math.sqrt(1e-7 + 1e-8))
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(clean, abs=0.3)
+    assert measure.thd_db(time, value, TONE, 4, start=2 / TONE) == pytest.approx(clean, abs=0.3)
+    assert measure.thd_db(time, value, TONE, 2, start=0.0) > -30
+
+
+def test_thd_harmonic_count():
+    time, value = tone_record(-70, -80)
+    third_only = 20 * math.log10(math.sqrt(1e-7))
+    assert measure.thd_db(time, value, TONE, 4, harmonics=3) == pytest.approx(third_only, abs=0.3)
+
+
+def test_thd_rejects():
+    time, value = tone_record(-70, -80, periods=4)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 2, start=3 / TONE)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 2, start=-1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, 1.3 * TONE, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, -TONE, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 4, harmonics=1)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, TONE, 4, harmonics=1000)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, np.full_like(value, 0.9), TONE, 4)
+
+
+# ----------------------------------------------------------------------------
+# Garbled step records
+# ----------------------------------------------------------------------------
+
+def good_step():
+    return step_record(
+        lambda elapsed: second_order_unit_step(elapsed, 0.8, NATURAL_FREQUENCY), 0.5, 0.8)
+
+
+STEP_FUNCTIONS = [
+    pytest.param(lambda time, value, start: measure.settling_time(time, value, start),
+                 id="settling"),
+    pytest.param(lambda time, value, start: measure.overshoot(time, value, start),
+                 id="overshoot"),
+]
+
+
+@pytest.mark.parametrize("function", STEP_FUNCTIONS)
+def test_step_rejects_garbled_input(function):
+    time, value = good_step()
+
+    broken = value.copy()
+    broken[400] = np.nan
+    with pytest.raises(measure.MeasureError):
+        function(time, broken, STEP_START)
+
+    broken = value.copy()
+    broken[-1] = np.inf
+    with pytest.raises(measure.MeasureError):
+        function(time, broken, STEP_START)
+
+    shuffled = time.copy()
+    shuffled[[500, 501]] = shuffled[[501, 500]]
+    with pytest.raises(measure.MeasureError):
+        function(shuffled, value, STEP_START)
+
+    repeated = time.copy()
+    repeated[501] = repeated[500]
+    with pytest.raises(measure.MeasureError):
+        function(repeated, value, STEP_START)
+
+    with pytest.raises(measure.MeasureError):
+        function(time[:-1], value, STEP_START)
+    with pytest.raises(measure.MeasureError):
+        function(time[:2], value[:2], 0.0)
+    with pytest.raises(measure.MeasureError):
+        function([], [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        function(time, value, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        function(time, value, 2 * RECORD_END)
+    with pytest.raises(measure.MeasureError):
+        function(time, value, float("nan"))
+    with pytest.raises(measure.MeasureError):
+        function(time, np.full_like(value, 0.7), STEP_START)
+
+
+def test_settling_rejects_unsettled_record():
+    time, value = good_step()
+    short = time < STEP_START + 60e-9
+
+    # Ends out of band of the given final level
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time[short], value[short], STEP_START, final=1.3)
+
+    # Still moving in the tail that gives the final level
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time[short], value[short], STEP_START)
+
+    ramp = 0.5 + 0.8 * time / time[-1]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ramp, STEP_START)
+
+
+def test_settling_rejects_band():
+    time, value = good_step()
+    for band in (0.0, -1e-3, 1.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.settling_time(time, value, STEP_START, band=band)
+
+
+def test_step_start_in_final_tail():
+    time, value = good_step()
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, value, 0.99 * RECORD_END)
+
+
+# ----------------------------------------------------------------------------
+# Simulator tables
+# ----------------------------------------------------------------------------
+
+def write_table(path, table):
+    # Same number format as wrdata at its default precision
+    np.savetxt(path, table, fmt="% .8e")
+    return path
+
+
+def test_read_columns(tmp_path):
+    table = np.array([[0.0, 0.5, 0.0, -1e-3],
+                      [1e-9, 0.51, 1e-9, -2e-3],
+                      [2e-9, 0.52, 2e-9, -3e-3]])
+    path = write_table(tmp_path / "step.txt", table)
+    read = measure.read_columns(path)
+    assert read.shape == (3, 4)
+    assert np.allclose(read, table, rtol=1e-8, atol=0)
+    assert np.array_equal(measure.read_columns(str(path), count=4), read)
+
+
+def test_read_vectors(tmp_path):
+    scale = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    outp = np.array([0.9, 1.0, 1.1, 1.2])
+    outn = np.array([0.9, 0.8, 0.7, 0.6])
+    path = write_table(tmp_path / "out.txt", np.column_stack([scale, outp, scale, outn]))
+
+    x, vectors = measure.read_vectors(path, ["outp", "outn"])
+    assert np.allclose(x, scale)
+    assert list(vectors) == ["outp", "outn"]
+    assert np.allclose(vectors["outp"], outp)
+    assert np.allclose(vectors["outn"], outn)
+
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, ["outp"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, ["outp", "outp"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(path, [])
+
+    shifted = write_table(tmp_path / "shifted.txt",
+                          np.column_stack([scale, outp, scale + 1e-12, outn]))
+    with pytest.raises(measure.MeasureError):
+        measure.read_vectors(shifted, ["outp", "outn"])
+
+
+def test_read_complex_vectors(tmp_path):
+    frequency = np.array([1e3, 1e4, 1e5])
+    loop = np.array([100 - 1j, 10 - 5j, 0.5 - 2j])
+    path = write_table(tmp_path / "ac.txt",
+                       np.column_stack([frequency, loop.real, loop.imag]))
+    x, vectors = measure.read_vectors(path, ["loop"], complex_values=True)
+    assert np.allclose(x, frequency)
+    assert np.allclose(vectors["loop"], loop)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n  \n",
+    "0.0 1.0\n1.0e-9 abc\n",
+    "0.0 1.0\n1.0e-9 1.0.0\n",
+    "0.0 1.0\n1.0e-9 1e\n",
+    "0.0 1.0\n1.0e-9 nan\n",
+    "0.0 1.0\n1.0e-9 inf\n",
+    "0.0 1.0\n1.0e-9 1e999\n",
+    "time v(out)\n0.0 1.0\n",
+    "0.0 1.0\n1.0e-9\n",
+    "0.0 1.0\n1.0e-9 2.0 3.0\n",
+])
+def test_read_columns_rejects(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path)
+
+
+def test_read_columns_missing_and_count(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "missing.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path)
+
+    path = write_table(tmp_path / "pair.txt", np.array([[0.0, 1.0], [1e-9, 1.1]]))
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, count=4)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, count=0)
+
+    binary = tmp_path / "binary.raw"
+    binary.write_bytes(b"\x00\xff\xfe\x81")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(binary)
