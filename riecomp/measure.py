@@ -384,7 +384,7 @@ def crossover(freq, gain):
     return float(np.exp(logarithm))
 
 
-def phase_margin(freq, gain):
+def phase_margin(freq, gain, unstable_poles=0):
     """180 plus the unwrapped phase of gain in degrees at the crossover.
 
     The phase is unwrapped from the lowest frequency, where a negative-feedback
@@ -392,13 +392,29 @@ def phase_margin(freq, gain):
     beyond +-135 degrees there means the sign of the loop gain is inverted,
     and raises MeasureError. The phase is interpolated linearly in log
     frequency.
+
+    unstable_poles = 1 is for a loop gain taken where a second, positive
+    loop stays closed, so that the opened system has one real right-half-plane
+    pole and the loop gain starts near -180 degrees. The Nyquist criterion
+    then asks for one counter-clockwise encirclement of -1, which the locus
+    makes while it crosses the unit circle between -180 and 0 degrees, so the
+    phase is unwrapped from -180 and the margin is again 180 plus the phase
+    at the crossover.
     """
+    if unstable_poles not in (0, 1):
+        raise MeasureError(f"unstable_poles must be 0 or 1, not {unstable_poles!r}")
     freq, gain, index, fraction = _unity_crossing(freq, gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > PHASE_START_LIMIT:
+    if unstable_poles == 0 and abs(phase[0]) > PHASE_START_LIMIT:
         raise MeasureError(
             f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency,"
             " which is positive feedback")
+    if unstable_poles == 1:
+        if abs(phase[0]) < PHASE_START_LIMIT:
+            raise MeasureError(
+                f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency,"
+                " not near -180 as one open-loop right-half-plane pole gives")
+        phase = phase - 360.0 * (phase[0] > 0)
 
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
     return float(180.0 + crossing_phase)

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Every branch is fed from the plain diodes xmn0 and xmp0, so no branch waits
 * on a cascode bias that it helps to make and the block needs no start-up.
-* Unit current 10 uA. NMOS unit nfet_01v8 5/1, PMOS unit pfet_01v8_lvt 5/1.
+* Unit current 10 uA. The NMOS current-source unit is nfet_01v8 10/2,
+* the PMOS unit pfet_01v8_lvt 5/1.
 
 .subckt bias vdd vss ibias nbias ncasc pbias pcasc
 
@@ -22,7 +23,7 @@ xmn2  ncasc ncasc vss   vss  sky130_fd_pr__nfet_01v8     w=1 l=2 nf=1 ad=0.29 as
 * nbias: wide-swing reference, its unit held at the cascode's Vds
 xmp6  nbias pb0   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn1c nbias ncasc nx1   vss  sky130_fd_pr__nfet_01v8     w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn1  nx1   nbias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn1  nx1   nbias vss   vss  sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * pcasc: weak PMOS diode, 0.2 to 0.3 V across the PMOS units
 xmn6  pcasc ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -22,8 +22,8 @@ xm9   cmo  cm   s9   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.3
 xm10  d10  vocm s10  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
 * split tail and degeneration
-xm13  s9   nbias vss vss sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xm14  s10  nbias vss vss sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xm13  s9   nbias vss vss sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm14  s10  nbias vss vss sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 xrdeg s9   s10  vss sky130_fd_pr__res_high_po_0p35 l=60
 
 * mirror input for the stage-1 loads, half their width

@@ -15,7 +15,8 @@ xm2   o1n  inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.2
 
 * tail, 40 uA, four units
 * single long device: only about 0.25 V is left across it at ss_cold
-xm0   tail nbias vss  vss sky130_fd_pr__nfet_01v8     w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+* L = 2 keeps the common-mode path through its output conductance weak
+xm0   tail nbias vss  vss sky130_fd_pr__nfet_01v8     w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * loads, 20 uA each, gate from the common-mode loop
 * 0.5 uA/um keeps VDSAT near 0.1 V, so load and cascode still fit under

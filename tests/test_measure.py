@@ -416,6 +416,43 @@ def test_margin_of_middlebrook_loop():
         measure.phase_margin(frequency, -loop_gain)
 
 
+def winding(loop, rotation):
+    """Counter-clockwise turns of 1 + loop * exp(-j rotation) around 0, for
+    omega from -infinity to +infinity."""
+    omega = np.logspace(-3, 13, 40001)
+    upper = 1 + loop(omega) * np.exp(-1j * math.radians(rotation))
+    path = np.concatenate((np.conj(upper[::-1]), upper))
+    return round(float(np.sum(np.diff(np.unwrap(np.angle(path))))) / (2 * math.pi))
+
+
+def test_margin_with_one_unstable_open_loop_pole():
+    # A negative loop seen through a positive inner loop of gain 12, as when
+    # a second common-mode path stays closed, starts near -180 degrees.
+    def loop(omega):
+        s = 1j * np.asarray(omega)
+        forward = 300 / ((1 + s / (2 * math.pi * 10e3)) * (1 + s / (2 * math.pi * 20e6)) * (1 + s / (2 * math.pi * 50e6)))
+        inner = 12 / (1 + s / (2 * math.pi * 1e3))
+        return forward / (1 - inner)
+
+    frequency = np.logspace(2, 10, 8 * 50 + 1)
+    gain = loop(2 * math.pi * frequency)
+    margin = measure.phase_margin(frequency, gain, unstable_poles=1)
+    assert 20 < margin < 90
+
+    # one open-loop right-half-plane pole: stable while the locus winds once
+    assert winding(loop, 0) == 1
+    assert winding(loop, margin - 2) == 1
+    assert winding(loop, margin + 2) != 1
+
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, gain)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, gain, unstable_poles=2)
+    stable = 1e3 / (2j * math.pi * frequency / (2 * math.pi * 1e3) + 1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, stable, unstable_poles=1)
+
+
 def test_loop_gain_rejects():
     frequency = np.logspace(3, 9, 61)
     s = 2j * math.pi * frequency

@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# thd.py : THD of the sampled differential output
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from riecomp import measure
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reads the thd bench's record and prints its THD.")
+    parser.add_argument("--frequency", type=float, required=True, help="signal frequency, Hz")
+    parser.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record to analyse")
+    parser.add_argument("--record", default=None, help="wrdata file (default: thd.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args()
+
+    record = Path(arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "thd.txt")
+    time, vectors = measure.read_vectors(record, ["holdp", "holdn"])
+    output = vectors["holdp"] - vectors["holdn"]
+
+    thd = measure.thd_db(time, output, arguments.frequency, arguments.periods)
+    print(f"thd_db = {thd:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"thd.py: {error}")
