@@ -18,20 +18,7 @@ def main():
     arguments = parser.parse_args()
 
     record = Path(arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "step.txt")
-    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
-    output = vectors["holdp"] - vectors["holdn"]
-    source = vectors["inp"] - vectors["inn"]
-
-    # The held sample carries the switch's charge injection, so the
-    # previous level is read at the OTA outputs.
-    before = time <= arguments.start
-    initial = (vectors["outp"] - vectors["outn"])[before][-1]
-    settle = measure.settling_time(time, output, arguments.start, initial=initial)
-    rise = measure.overshoot(time, output, arguments.start, initial=initial)
-
-    # gain from the input pins
-    tail = time >= time[-1] - measure.FINAL_FRACTION * (time[-1] - time[0])
-    gain = (output[tail].mean() - initial) / (source[tail].mean() - source[before][-1])
+    time, output, settle, gain, rise = figures(record, arguments.start)
 
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"gain = {gain:.5f}")
@@ -39,6 +26,28 @@ def main():
 
     if arguments.plot:
         plot(time, output, arguments.start, settle, Path(arguments.plot))
+
+
+def figures(record, start):
+    """Settling time, gain from the input pins and overshoot of a record of
+    v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn) with the step at start."""
+    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
+    output = vectors["holdp"] - vectors["holdn"]
+    source = vectors["inp"] - vectors["inn"]
+
+    # The held sample carries the switch's charge injection, so the
+    # previous level is read at the OTA outputs.
+    before = time <= start
+    if not before.any():
+        raise measure.MeasureError(f"{record}: the record starts after the step")
+    initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    settle = measure.settling_time(time, output, start, initial=initial)
+    rise = measure.overshoot(time, output, start, initial=initial)
+
+    # gain from the input pins
+    tail = time >= time[-1] - measure.FINAL_FRACTION * (time[-1] - time[0])
+    gain = (output[tail].mean() - initial) / (source[tail].mean() - source[before][-1])
+    return time, output, settle, gain, rise
 
 
 def plot(time, output, start, settle, path):

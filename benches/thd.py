@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# thd.py : THD of the sampled differential output
+# thd.py : THD of the differential output
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -18,11 +18,14 @@ def main():
     arguments = parser.parse_args()
 
     record = Path(arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "thd.txt")
-    time, vectors = measure.read_vectors(record, ["holdp", "holdn"])
-    output = vectors["holdp"] - vectors["holdn"]
+    time, vectors = measure.read_vectors(record, ["outp", "outn", "holdp", "holdn"])
+    output = vectors["outp"] - vectors["outn"]
+    held = vectors["holdp"] - vectors["holdn"]
 
     thd = measure.thd_db(time, output, arguments.frequency, arguments.periods)
+    thd_held = measure.thd_db(time, held, arguments.frequency, arguments.periods)
     print(f"thd_db = {thd:.3f}")
+    print(f"thd_hold_db = {thd_held:.3f}")
 
 
 if __name__ == "__main__":

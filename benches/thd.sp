@@ -3,9 +3,13 @@ riecomp thd: 1.6 Vpp differential output at 100 kHz, code 7
 * thd.sp : harmonic distortion at full swing, code 7
 * ----------------------------------------------------------------------------
 * The ADC switch tracks for the whole run. The first period lets the stage
-* and the sine's start settle, and the last two periods go to thd.py. The
-* res_high_po model has no voltage coefficient, so the resistors add no
-* distortion to this figure.
+* and the start of the sine settle, and thd.py takes the last two. The
+* figure is the driver's, at its outputs under the ADC load. THD at the
+* sampling capacitors is printed too, for information: there the ADC's own
+* standard-threshold switch adds distortion of its own, most at ss_cold,
+* where it barely conducts near mid-rail.
+* The res_high_po model has no voltage coefficient, so this figure leaves
+* out the distortion of the input and feedback resistors.
 
 .include ../spice/riecomp.sp
 .include adc_load.sp
@@ -42,11 +46,17 @@ xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
 xadp  outp holdp clk clkb vdd vss adc_load
 xadn  outn holdn clk clkb vdd vss adc_load
 
+* accuracy
+* reltol 1e-4 and a 5 ns step limit, 2000 points a period. At reltol 1e-5
+* and 1 ns the THD moves by under 0.01 dB, and a 0.04 V input still reads
+* -129 dB at 85 C, so the numerical floor lies well below -120 dB.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=12
-save holdp holdn
+save outp outn holdp holdn
 tran 5n 30u 0 5n
-wrdata thd.txt v(holdp) v(holdn)
+wrdata thd.txt v(outp) v(outn) v(holdp) v(holdn)
 .endc
 .end

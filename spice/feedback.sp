@@ -3,6 +3,9 @@
 * ----------------------------------------------------------------------------
 * Rin is one 8 kOhm unit and Rf two units in series, so the gain is set by
 * a ratio of equal units. Each side's Rf returns from the opposite output.
+* No Cf is needed across Rf: the summing-node pole, (200 + Rin) || Rf with
+* about 0.2 pF of pair and wiring capacitance, lies near 150 MHz, above
+* ten times the loop's 11 MHz crossover.
 
 .subckt feedback inp inn sump sumn outp outn vss
 

@@ -5,6 +5,13 @@
 * bank, and use lvt devices because o1 is near 0.8 V at ss_cold, where
 * standard-threshold gates barely conduct. Each gate is scaled with its
 * capacitor, so every branch has the same time constant.
+*
+* Starting value from the two-pole Q relation at beta = 1/3
+*   Cc = (CL beta / Q^2) gm5 gm1 / (gm5 - beta gm1)^2
+* with CL = 2.3 pF, Q = 0.55, gm1 = 0.43 mS, gm5 = 0.70 mS (typical
+* operating point) gives 2.5 pF. The relation leaves out C1, the lead of
+* Rz and the summing-node pole. The 50 mV steps of the trim sweep put the
+* typical part at Q = 0.56 with 9 units, so Cu = 202 fF and Cc(4) = 1.8 pF.
 
 .subckt trim_bank vdd vss o1 out t0 t0b t1 t1b t2 t2b
 

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile : riecomp benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: step test pytest signoff bench clean
+
+# ----------------------------------------------------------------------------
+# Main job: the step bench at typical, with its plot
+# ----------------------------------------------------------------------------
+
+step:
+	$(SIGNOFF) sim signoff/riecomp.toml step --corner tt
+	$(PYTHON) benches/step.py --start 50e-9 \
+	    --record build/signoff/riecomp.sim.step/spec/step/tt/step.txt \
+	    --plot doc/plots/step_tt.png
+
+# one bench at one corner, e.g. make bench BENCH=trim CORNER=ss_cold
+BENCH  ?= step
+CORNER ?= tt
+bench:
+	$(SIGNOFF) sim signoff/riecomp.toml $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests: measurement library, then every sign-off configuration
+# ----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build spec

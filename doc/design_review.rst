@@ -1,0 +1,159 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : faults found in the plan, their fixes and tests
+.. ---------------------------------------------------------------------------
+
+riecomp design review
+=====================
+
+1. Scope
+--------
+
+The plan was reviewed against the specification before the first circuit
+was written, by working concrete cases through it at the worst corner with
+small pole models. A second reading of the plan added cases C1 and C2.
+Faults F1 to F4 were found while the first cut was built and simulated.
+Each fault below gives its failing case, its severity, the fix or the
+reason for none, and the run or test that covers it. Every figure quoted
+as covered comes from the schematic.
+
+2. Faults in the plan
+---------------------
+
+The table lists the faults found in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 150 uA second stage puts p2 so high that Q is 0.24 to 0.41 at
+       every code, and sizing Cc for Q = 0.55 instead pushes fu to 23 to
+       29 MHz, where the summing-node pole costs enough phase that no code
+       reaches the window.
+     - fatal
+     - gm5 sized from 2 pi fu CL / Q^2 (about 0.7 mS at 80 uA), fu near
+       11 MHz, Rin and Rf 8k and 16k with a 200 Ohm source, C0 and Cu set
+       from simulated 50 mV steps so the typical part trims to code 4.
+     - trim bench, rows trim_q, loop_pm and settling at every corner and
+       temperature
+   * - R2
+     - With the outputs starting at 0 V at ss_cold, a fixed share of the
+       load current from pbias holds the stage-1 outputs at vdd, so the
+       second stage never turns on.
+     - fatal
+     - The CMFB mirror sets the whole load current. pbias drives no device
+       of the OTA.
+     - startup bench from 0 V and from vdd at every corner, row
+       cmfb_startup
+   * - R3
+     - With a third pole near 8 fu, Q read from phase margin and Q read
+       from overshoot differ by about one code.
+     - serious
+     - The trim sweep reads Q from the overshoot of a 50 mV step at every
+       code. Phase margin only confirms stability.
+     - trim bench (sweep); tests of measure.q_from_overshoot with a
+       three-pole step; row trim_agreement once the tester procedure exists
+   * - R4
+     - The common-mode loop shares Cc, so at code 0 its crossover is about
+       twice that at the trimmed code, and its phase margin falls to 33 to
+       48 degrees.
+     - serious
+     - Degenerated error pair (see C2), which puts the common-mode
+       crossover at code 0 at 0.33 to 0.37 of the differential crossover
+       at the trimmed code (trim bench at tt).
+     - cmfb bench, worst of eight codes, row cmfb_pm; project row
+       cmfb_crossover (at most 0.5)
+   * - R5
+     - Kind models judges the extracted-core rows on the schematic, so
+       they would pass with no layout.
+     - serious
+     - signoff/pending carries the key ota until the core is drawn and has
+       its own analog configuration.
+     - signoff/pending, printed by CI
+   * - R6
+     - At ss, 1.62 V, -40 C standard-threshold transmission gates barely
+       conduct at the stage-1 output, and the Rz pole moves in to about 9 fu.
+     - moderate
+     - lvt gates scaled with their capacitors. A 10/0.15 and 10/0.35 pair
+       measures 1.3 kOhm there (operating point in a development deck), so
+       the 20/0.15 and 20/0.35 gate of the four-unit branch is about
+       630 Ohm, above the plan's 0.2/gm5 of about 290 Ohm. The trimmed
+       loop still has 86 degrees at ss_cold and -40 C (trim bench), so the
+       gates were not widened, which would add to the stage-1 output's
+       capacitance.
+     - trim bench at ss_cold and -40 C (rows loop_pm, settling)
+   * - R7
+     - A sampled record folds the whole closed-loop noise band, and with
+       -72 dB THD the SNDR misses 64 dB.
+     - moderate
+     - Noise budget of 300 uV over the sampled band, THD target -74 dB,
+       and the model folds noise to half its sample rate.
+     - noise and thd benches; the model's SNDR once the model exists
+   * - C1
+     - An overdamped bank (C0 drawn too large) shows no overshoot at any
+       code. If no overshoot read as Q = 0.5, the sweep would take code 0
+       and pass trim_q with no trim range left.
+     - serious
+     - measure.q_from_overshoot returns 0 where the overshoot is below
+       2e-5 of the step. The sweep still counts such a code as meeting
+       Q at or below 0.6, but trim_q (at least 0.5) fails.
+     - tests of measure with an overdamped step; planted fault
+       oversized_c0, which must fail trim_q
+   * - C2
+     - A plain error pair that sets the whole load current gives a
+       common-mode transconductance of gm/ID times 10 uA per side, about
+       200 uS, while the crossover rule needs about 30 uS.
+     - serious
+     - The error pair's tail is split in two with a 60 kOhm res_high_po
+       between the sources, and the pair runs at the input pair's current
+       density so its tails match the stage-1 tail.
+     - project row cmfb_crossover; rows cmfb_pm and cmfb_startup
+
+3. Faults found while building
+------------------------------
+
+The table lists the faults that the first simulations showed. Each has a
+note under doc/failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - pfet_01v8 needs over 1.2 V of VSG at ss_cold, so loads and second
+       stage of that device leave the stage-1 outputs near 0.4 V.
+     - fatal
+     - pfet_01v8_lvt for the loads, the second stage and the CMFB mirror.
+     - step and trim benches at ss_cold
+   * - F2
+     - First cut: output common mode 64 mV above vocm at typical, from the
+       error pair's tails running at another VDS than the stage-1 tail.
+     - serious
+     - Equal current density in both pairs, one L = 2 unit for every NMOS
+       current source.
+     - startup bench, row cmfb_startup (20 mV)
+   * - F3
+     - At ff_hot the load cascode ran in triode and the stage-1 gain fell
+       from 73 to 13.
+     - serious
+     - Loads at 0.5 uA per um, second stage 36/0.7 for more VSG.
+     - step bench, row function_gain at ff_hot; thd bench
+   * - F4
+     - The common-mode loop opened between cmo and cmi still contains a
+       positive path through the feedback resistors and the tail's output
+       conductance, so it has one right-half-plane pole and a loop gain
+       near -180 degrees.
+     - moderate
+     - The margin is taken with that pole counted (Nyquist), the tail is
+       2 um long.
+     - cmfb bench; test of measure.phase_margin with unstable_poles = 1
