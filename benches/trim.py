@@ -67,7 +67,7 @@ xadp  outp holdp clk clkb vdd vss adc_load
 xadn  outn holdn clk clkb vdd vss adc_load
 """
 
-LOOP = """
+QUIET = """
 * quiet inputs, ADC switch tracking
 vsp   sp   0 {vicm}
 vsn   sn   0 {vicm}
@@ -75,7 +75,9 @@ rsp   sp   inp 200
 rsn   sn   inn 200
 vclk  clk  0 {vdd}
 vclkb clkb 0 0
+"""
 
+LOOP = QUIET + """
 * differential loop opened between the OTA outputs and their loads
 xbias vdd vss ibias nbias ncasc pbias pcasc bias
 xota  vdd vss sump sumn xp xn vocm cm cm nbias ncasc pbias pcasc
@@ -102,15 +104,7 @@ wrdata loop_current.txt i(vprp) i(vprn)
 .endc
 """
 
-COMMON_LOOP = """
-* quiet inputs, ADC switch tracking
-vsp   sp   0 {vicm}
-vsn   sn   0 {vicm}
-rsp   sp   inp 200
-rsn   sn   inn 200
-vclk  clk  0 {vdd}
-vclkb clkb 0 0
-
+COMMON_LOOP = QUIET + """
 * common-mode loop opened between cmo and cmi
 xbias vdd vss ibias nbias ncasc pbias pcasc bias
 xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pbias pcasc

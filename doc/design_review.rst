@@ -11,7 +11,7 @@ riecomp design review
 The plan was reviewed against the specification before the first circuit
 was written, by working concrete cases through it at the worst corner with
 small pole models. A second reading of the plan added cases C1 and C2.
-Faults F1 to F4 were found while the first cut was built and simulated.
+Faults F1 to F5 were found while the first cut was built and simulated.
 Each fault below gives its failing case, its severity, the fix or the
 reason for none, and the run or test that covers it. Every figure quoted
 as covered comes from the schematic.
@@ -157,3 +157,14 @@ note under doc/failures.
      - The margin is taken with that pole counted (Nyquist), the tail is
        2 um long.
      - cmfb bench; test of measure.phase_margin with unstable_poles = 1
+   * - F5
+     - The ADC's sampling switch, a transmission gate of nfet_01v8 and
+       pfet_01v8 as the plan draws it, barely conducts near mid-rail at
+       ss_cold (about 44 kOhm at 0.9 V and -40 C), so THD at the sampling
+       capacitors is -35 dB there while the driver's outputs read -82 dB.
+     - serious (for the ADC)
+     - No change to the driver, which cannot mend the ADC's switch. THD
+       and noise are judged at the driver's outputs under the ADC load,
+       and the benches print both at the capacitors too. The ADC needs a
+       bootstrapped or low-threshold switch at that corner.
+     - thd and noise benches (thd_hold_db, vn_hold_uvrms)

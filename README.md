@@ -52,17 +52,18 @@ code.
 ## 2. Results
 
 Every figure below comes from the schematic (kind models, with estimated
-wire loads), as printed by `signoff sim signoff/riecomp.toml BENCH --corner
-CORNER` for each bench at tt, ss_cold and ff_hot on the commit that added
-this table. The worst over the corners and the temperatures that each row
-names is given. No row has been judged on an extracted layout yet, because
-the core is not drawn (open item ota).
+wire loads). They are the worst values of the `signoff run` that .ci/run
+made on a clean clone of commit dc73a41, over tt, ss_cold and ff_hot and the
+temperatures that each row names (build/signoff/riecomp/spec/table.md of
+that run). No row has been judged on an extracted layout yet, because the
+core is not drawn (open item ota). The run ended SIGNOFF OPEN, with 12 of
+19 rows met and the other 7 open for benches not built yet.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | function_tt, settling at code 4 | at most 250 ns | 81.9 ns | tt | schematic |
 | function_gain | 1.98 to 2.02 | 1.9855 | ff_hot | schematic |
-| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.561 to 0.569 | all | schematic |
+| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5614 to 0.5691 | every corner | schematic |
 | loop_pm | at least 60 deg | 70.6 deg | ff_hot, 85 C | schematic |
 | settling, trimmed | at most 250 ns | 108.8 ns | ss_cold, -40 C | schematic |
 | cmfb_pm, worst code | at least 50 deg | 71.4 deg | ff_hot, 85 C | schematic |
@@ -71,7 +72,7 @@ the core is not drawn (open item ota).
 | noise, worst code | at most 400 uV | 204 uV | ss_cold, 85 C | schematic (.noise) |
 | offset, sigma of 50 samples | at most 3 mV | 2.40 mV | tt | schematic |
 | supply_current | at most 1.2 mA | 0.310 mA | tt | schematic |
-| cmfb_crossover (project row) | at most 0.5 | 0.37 | tt, 85 C | schematic |
+| cmfb_crossover (project row) | at most 0.5 | 0.437 | ff_hot, 85 C | schematic |
 | thd_stretch | at most -72 dB | -74.0 dB | ss_cold, 85 C | schematic |
 
 The trimmed codes are 4 at tt, 3 at ss_cold and 5 at ff_hot. The rows
@@ -82,9 +83,10 @@ THD and noise are the driver's, taken at its outputs with the ADC switch and
 capacitor attached. The benches also print both at the sampling capacitors
 (thd_hold_db, vn_hold_uvrms), which no row judges. At ss_cold and -40 C the
 ADC's standard-threshold switch barely conducts near mid-rail (about
-44 kOhm at 0.9 V), and THD at the capacitors is then -35 dB. That switch
-belongs to the ADC, which will need a bootstrapped or low-threshold
-sampling switch at that corner.
+44 kOhm at 0.9 V in a DC sweep of a development deck), and the same run
+reads -35.3 dB of THD at the capacitors against -82.2 dB at the outputs.
+That switch belongs to the ADC, which will need a bootstrapped or
+low-threshold sampling switch at that corner.
 
 ## 3. Ports
 
