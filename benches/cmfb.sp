@@ -38,8 +38,8 @@ vclk  clk  0 {vdd}
 vclkb clkb 0 0
 
 * the stage as riecomp wires it, with the common-mode loop opened
-xbias vdd vss ibias nbias ncasc pbias pcasc bias
-xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pbias pcasc
+xbias vdd vss ibias nbias ncasc pcasc bias
+xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pcasc
 +     t0 t0b t1 t1b t2 t2b ota
 xfb   inp inn sump sumn outp outn vss feedback
 vpr   cmi  cmo dc 0 ac 1

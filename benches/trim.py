@@ -59,8 +59,8 @@ rsn   sn   inn 200
 vclk  clk  0 pwl(0 {vdd} {tstep-20n} {vdd} {tstep-20n+tedge} 0 {tstep} 0 {tstep+tedge} {vdd})
 vclkb clkb 0 pwl(0 0 {tstep-20n} 0 {tstep-20n+tedge} {vdd} {tstep} {vdd} {tstep+tedge} 0)
 
-xbias vdd vss ibias nbias ncasc pbias pcasc bias
-xota  vdd vss sump sumn outp outn vocm cm cm nbias ncasc pbias pcasc
+xbias vdd vss ibias nbias ncasc pcasc bias
+xota  vdd vss sump sumn outp outn vocm cm cm nbias ncasc pcasc
 +     t0 t0b t1 t1b t2 t2b ota
 xfb   inp inn sump sumn outp outn vss feedback
 xadp  outp holdp clk clkb vdd vss adc_load
@@ -79,8 +79,8 @@ vclkb clkb 0 0
 
 LOOP = QUIET + """
 * differential loop opened between the OTA outputs and their loads
-xbias vdd vss ibias nbias ncasc pbias pcasc bias
-xota  vdd vss sump sumn xp xn vocm cm cm nbias ncasc pbias pcasc
+xbias vdd vss ibias nbias ncasc pcasc bias
+xota  vdd vss sump sumn xp xn vocm cm cm nbias ncasc pcasc
 +     t0 t0b t1 t1b t2 t2b ota
 xfb   inp inn sump sumn outp outn vss feedback
 vprp  outp xp dc 0 ac 1
@@ -106,8 +106,8 @@ wrdata loop_current.txt i(vprp) i(vprn)
 
 COMMON_LOOP = QUIET + """
 * common-mode loop opened between cmo and cmi
-xbias vdd vss ibias nbias ncasc pbias pcasc bias
-xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pbias pcasc
+xbias vdd vss ibias nbias ncasc pcasc bias
+xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pcasc
 +     t0 t0b t1 t1b t2 t2b ota
 xfb   inp inn sump sumn outp outn vss feedback
 vpr   cmi  cmo dc 0 ac 1

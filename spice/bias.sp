@@ -6,7 +6,7 @@
 * Unit current 10 uA. The NMOS current-source unit is nfet_01v8 10/2,
 * the PMOS unit pfet_01v8_lvt 5/1.
 
-.subckt bias vdd vss ibias nbias ncasc pbias pcasc
+.subckt bias vdd vss ibias nbias ncasc pcasc
 
 * reference diode, takes ibias
 xmn0  ibias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -29,15 +29,9 @@ xmn1  nx1   nbias vss   vss  sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 a
 xmn6  pcasc ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp2  pcasc pcasc vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pbias: wide-swing PMOS reference
-xmn7  pbias ibias vss   vss  sky130_fd_pr__nfet_01v8     w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp1c pbias pcasc px1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp1  px1   pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
 * estimated wire loads
 cw1 nbias vss 10f
 cw2 ncasc vss 10f
-cw3 pbias vss 10f
-cw4 pcasc vss 10f
+cw3 pcasc vss 10f
 
 .ends bias

@@ -33,8 +33,4 @@ xm11c cmo  pcasc a11 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=
 xm12  a12  d10  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 xm12c d10  pcasc a12 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
-* estimated wire loads
-cw1 cm   vss 10f
-cw2 cmo  vss 10f
-
 .ends cmfb

@@ -2,15 +2,14 @@
 * ota.sp : two-stage Miller OTA core with CMFB and trim
 * ----------------------------------------------------------------------------
 * cmo and cmi are joined one level up, so that a bench can open the common-
-* mode loop between them. pbias is carried for the bias bus but no device
-* of this core uses it.
+* mode loop between them.
 
 .include stage1.sp
 .include stage2.sp
 .include cmfb.sp
 .include trim_bank.sp
 
-.subckt ota vdd vss inp inn outp outn vocm cmo cmi nbias ncasc pbias pcasc
+.subckt ota vdd vss inp inn outp outn vocm cmo cmi nbias ncasc pcasc
 + t0 t0b t1 t1b t2 t2b
 
 xs1  vdd vss inp inn o1p o1n cmi pcasc nbias stage1

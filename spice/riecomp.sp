@@ -8,8 +8,8 @@
 
 .subckt riecomp vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b
 
-xbias vdd vss ibias nbias ncasc pbias pcasc bias
-xota  vdd vss sump sumn outp outn vocm cm cm nbias ncasc pbias pcasc
+xbias vdd vss ibias nbias ncasc pcasc bias
+xota  vdd vss sump sumn outp outn vocm cm cm nbias ncasc pcasc
 +     t0 t0b t1 t1b t2 t2b ota
 xfb   inp inn sump sumn outp outn vss feedback
 

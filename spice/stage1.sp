@@ -28,11 +28,4 @@ xm4   a4   cmi  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.2
 xm3c  o1p  pcasc a3  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 xm4c  o1n  pcasc a4  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
-* estimated wire loads
-cw1 o1p  vss 8f
-cw2 o1n  vss 8f
-cw3 tail vss 5f
-cw4 inp  vss 5f
-cw5 inn  vss 5f
-
 .ends stage1

@@ -13,8 +13,4 @@ xm5   out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.7 nf=4 ad=5.22 as=
 xm7   a7   nbias vss vss sky130_fd_pr__nfet_01v8     w=80 l=2 nf=8 ad=11.6 as=14.5 pd=81.2 ps=101
 xm7c  out  ncasc a7  vss sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
-* estimated wire loads
-cw1 out  vss 15f
-cw2 a7   vss 5f
-
 .ends stage2

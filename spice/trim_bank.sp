@@ -45,10 +45,4 @@ xc4d  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xn2   b2   t2   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 xp2   b2   t2b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
-* estimated wire loads
-cw1 z    vss 10f
-cw2 b0   vss 2f
-cw3 b1   vss 3f
-cw4 b2   vss 5f
-
 .ends trim_bank
