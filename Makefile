@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench clean
+.PHONY: step test pytest signoff bench crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -41,6 +41,13 @@ signoff:
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI; writes crossings/results.md
+# ----------------------------------------------------------------------------
+
+crossings:
+	crossings/run.sh
 
 clean:
 	rm -rf build spec

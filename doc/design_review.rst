@@ -114,7 +114,95 @@ The table lists the faults found in the plan.
        density so its tails match the stage-1 tail.
      - project row cmfb_crossover; rows cmfb_pm and cmfb_startup
 
-3. Faults found while building
+3. Second round: the revised plan
+--------------------------------
+
+The revised plan (real ADC switch, one bench fixture, trim register in the
+step bench, drawn core) was read against the first cut's netlists and
+figures. The table lists the faults found and where each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Once ota is simulated from its extracted layout, a planted fault in
+       spice/trim_bank.sp changes nothing that is simulated, so the
+       oversized C0 would no longer fail trim_q. The same holds for any
+       circuit fault planted inside ota.
+     - fatal for CI
+     - Circuit faults go into bias or feedback, which stay schematic, or
+       into the layout script with a build step that redraws the core. The
+       oversized C0 is now a patch to the bank's layout script and its
+       schematic together, rebuilt by make layout.
+     - fault entries oversized_c0 (build make layout) and single_rf_unit
+       of the riecomp configuration
+   * - S2
+     - A swapped trim bit or complement moves the stage to code 0 or 7,
+       and the 0.8 V step still settles well inside 250 ns, so a trim
+       register in the step bench could fail nothing.
+     - serious
+     - The step bench reads the code back from the bank's gate ports and a
+       project row requires the written code.
+     - open: comes with the trim register
+   * - S3
+     - Q one code below the trimmed code lies just above 0.6, so the
+       tester's decision margin is about 140 uV of overshoot, below the
+       reading's noise and its 10 ns sample grid.
+     - serious
+     - The sweep stays the reference. The tester fits a parabola through
+       the samples around the peak, averages to 3 sigma at the smallest
+       margin and prints that margin.
+     - open: comes with the tester procedure (row trim_agreement)
+   * - S4
+     - The 2.8 % large-step overshoot seen at ss, 1.62 V, -40 C came with
+       the first cut's switch, which cut one capacitor off near mid-rail.
+       A slew model with an ideal current limit also leaves out the Miller
+       current's drop across Rz.
+     - moderate
+     - The large step is measured again on the bootstrapped switch at
+       every corner and temperature and printed (trim.overshoot_pct). The
+       model, still to come, slews through the pair's tanh into Cc with
+       the drop across Rz.
+     - trim bench (overshoot_pct) at every corner and temperature; the
+       model's row model_settling once the model exists
+   * - S5
+     - A bootstrapped switch holds its gate above vdd only after a hold
+       phase has charged its boost capacitor. A transient that tracks from
+       t = 0 runs with the sampling capacitor cut off.
+     - moderate
+     - The fixture starts every transient in hold. Operating-point, AC and
+       noise decks give the switch its track-phase state explicitly. The
+       thd and startup benches print the tracking error.
+     - project row track_error (at most 1 mV) on the thd and startup
+       benches at every corner
+   * - L1
+     - With ota drawn, thd, noise and offset run on the extracted core and
+       must be labelled so.
+     - note
+     - Every bench of the riecomp configuration runs on the extracted ota.
+     - README results table (netlist column)
+   * - L2
+     - Input-pair fingers merged into one device with m share one mismatch
+       draw, which would raise the pair's offset sigma from about 1.2 mV to
+       about 3.4 mV.
+     - note
+     - The pair is drawn as separate devices, which stay separate in the
+       extracted netlist.
+     - offset run on the extracted ota (row offset)
+   * - L3
+     - The eight-code sweep at the tester's conditions recurs in the trim,
+       tester and model benches, which may push CI past its budget.
+     - note
+     - CI time is measured after the first extracted run.
+     - CI run time in the README
+
+4. Faults found while building
 ------------------------------
 
 The table lists the faults that the first simulations showed. Each has a
