@@ -3,45 +3,22 @@ riecomp noise: differential output noise, all eight codes
 * noise.sp : integrated output noise, worst of eight codes
 * ----------------------------------------------------------------------------
 * The figure is the driver's, at its outputs under the ADC load. The noise
-* at the sampling capacitors is printed too, for information: there the
-* ADC switch's resistance filters the band, most at ss_cold, where the
-* standard-threshold switch barely conducts near mid-rail.
+* at the sampling capacitors is printed too, for information.
 
 .include ../spice/riecomp.sp
-.include adc_load.sp
+.include fixture.sp
 
-.param vdd=1.8 vicm=0.9 vocm=0.9
+* The ADC switches are held in track for the operating point, with their
+* boost capacitors charged to vdd.
+.include track_state.sp
+
+.param vdd=1.8
 .param code=0
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 
-* supply, reference current and common mode
-vdd   vdd  0 {vdd}
-vss   vss  0 0
-iref  vdd  ibias 10u
-vocm  vocm 0 {vocm}
-
-* inputs at common mode through the source impedance
 * .noise refuses an input source without an AC value
-vsp   sp   0 dc {vicm} ac 0.5
-vsn   sn   0 dc {vicm} ac -0.5
-rsp   sp   inp 200
-rsn   sn   inn 200
-
-* trim code
-vt0   t0   0 {b0*vdd}
-vt0b  t0b  0 {vdd-b0*vdd}
-vt1   t1   0 {b1*vdd}
-vt1b  t1b  0 {vdd-b1*vdd}
-vt2   t2   0 {b2*vdd}
-vt2b  t2b  0 {vdd-b2*vdd}
-
-* ADC switch closed
-vclk  clk  0 {vdd}
-vclkb clkb 0 0
+.param vac=1
 
 xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
-xadp  outp holdp clk clkb vdd vss adc_load
-xadn  outn holdn clk clkb vdd vss adc_load
 
 * solver
 * Sparse is selected explicitly, because ngspice refuses .noise under KLU.

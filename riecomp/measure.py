@@ -248,6 +248,90 @@ def overshoot(time, value, start, initial=None, final=None):
 
 
 # ----------------------------------------------------------------------------
+# Sampling switch
+# ----------------------------------------------------------------------------
+
+def track_windows(time, clock, threshold):
+    """(begin, end) of every interval in which clock lies above threshold.
+
+    The crossings are interpolated linearly. A window still open at the end
+    of the record ends at its last point, and one open at its start begins
+    at its first. Raises MeasureError if the clock never lies above the
+    threshold.
+    """
+    time, clock = _record(time, clock, 2, value_name="clock")
+    threshold = _scalar(threshold, "threshold")
+    above = clock > threshold
+    if not above.any():
+        raise MeasureError(f"the clock never rises above {threshold:g}")
+
+    def crossing(index):
+        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+        return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    begins = [crossing(index) for index in rising]
+    ends = [crossing(index) for index in falling]
+    if above[0]:
+        begins.insert(0, float(time[0]))
+    if above[-1]:
+        ends.append(float(time[-1]))
+    return list(zip(begins, ends))
+
+
+def _window(time, begin, end, minimum=2):
+    begin = _scalar(begin, "begin")
+    end = _scalar(end, "end")
+    if not begin < end:
+        raise MeasureError(f"window {begin:g} to {end:g} is empty")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError(
+            f"window {begin:g} to {end:g} is outside the record {time[0]:g} to {time[-1]:g}")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < minimum:
+        raise MeasureError(
+            f"window {begin:g} to {end:g} holds fewer than {minimum} points of the record")
+    return inside
+
+
+def largest_difference(time, first, second, begin, end):
+    """Largest |first - second| over the samples from begin to end."""
+    time, first = _record(time, first, 2, value_name="first")
+    _, second = _record(time, second, 2, value_name="second")
+    inside = _window(time, begin, end)
+    return float(np.max(np.abs(first[inside] - second[inside])))
+
+
+def on_resistance(time, near, far, current, begin, end):
+    """Switch resistance (near - far) / current from begin to end.
+
+    current flows from near to far through the switch. Only the samples at
+    which |current| is at least half its largest value in the window count,
+    and their median is returned. Raises MeasureError where no current flows.
+    """
+    time, near = _record(time, near, 2, value_name="near")
+    _, far = _record(time, far, 2, value_name="far")
+    _, current = _record(time, current, 2, value_name="current")
+    inside = _window(time, begin, end)
+    flowing = np.abs(current[inside])
+    if flowing.max() == 0:
+        raise MeasureError(f"no current flows from {begin:g} to {end:g}")
+    counted = flowing >= 0.5 * flowing.max()
+    ratio = (near[inside] - far[inside])[counted] / current[inside][counted]
+    return float(np.median(ratio))
+
+
+def charge(time, current, begin, end):
+    """Integral of current from begin to end, trapezoidal between samples."""
+    time, current = _record(time, current, 2, value_name="current")
+    _window(time, begin, end, minimum=1)
+    grid = np.concatenate(([begin], time[(time > begin) & (time < end)], [end]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+# ----------------------------------------------------------------------------
 # Pole Q and trim code
 # ----------------------------------------------------------------------------
 

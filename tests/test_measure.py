@@ -742,3 +742,103 @@ def test_read_columns_missing_and_count(tmp_path):
     binary.write_bytes(b"\x00\xff\xfe\x81")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(binary)
+
+
+# ----------------------------------------------------------------------------
+# Sampling switch
+# ----------------------------------------------------------------------------
+
+def square_clock(time, period, high_from, high_to, edge):
+    """Trapezoid clock of unit height, high from high_from to high_to of each period."""
+    phase = np.mod(time, period)
+    rising = np.clip((phase - high_from) / edge, 0, 1)
+    falling = np.clip((phase - high_to) / edge, 0, 1)
+    return rising - falling
+
+
+def test_track_windows_of_known_clock():
+    time = uneven_grid(0, 100e-9, 0.05e-9, seed=7)
+    clock = square_clock(time, 50e-9, 20e-9, 45e-9, 2e-9)
+    windows = measure.track_windows(time, clock, 0.5)
+    assert len(windows) == 2
+    for index, (begin, end) in enumerate(windows):
+        assert begin == pytest.approx(index * 50e-9 + 21e-9, abs=0.06e-9)
+        assert end == pytest.approx(index * 50e-9 + 46e-9, abs=0.06e-9)
+
+
+def test_track_windows_open_at_both_ends():
+    time = np.linspace(0, 10e-9, 1001)
+    clock = np.where((time < 3e-9) | (time > 7e-9), 1.8, 0.0)
+    windows = measure.track_windows(time, clock, 0.9)
+    assert windows[0][0] == 0.0
+    assert windows[-1][1] == pytest.approx(10e-9)
+    assert len(windows) == 2
+
+
+def test_track_windows_rejects():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.track_windows(time, np.zeros(11), 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.track_windows(time, np.ones(10), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.track_windows(time, np.full(11, np.nan), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.track_windows(time, np.ones(11), "half")
+
+
+@pytest.mark.parametrize("first_error, second_error", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_largest_difference_takes_the_window_worst(first_error, second_error):
+    time = np.linspace(0, 10e-6, 10001)
+    output = 0.9 + 0.4 * np.sin(2 * math.pi * 100e3 * time)
+    held = output.copy()
+    held[(time > 2e-6) & (time < 2.1e-6)] += first_error
+    held[(time > 6e-6) & (time < 6.1e-6)] -= second_error
+    held[time < 1e-6] += 0.5
+    assert measure.largest_difference(time, output, held, 1e-6, 10e-6) == pytest.approx(
+        max(first_error, second_error))
+    assert measure.largest_difference(time, output, held, 0, 10e-6) == pytest.approx(0.5)
+
+
+def test_largest_difference_rejects():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(time, time, time, 0.5e-6, 0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(time, time, time, 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(time, time, time[:-1], 0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(time, time, time, 0.5e-6, 0.505e-6)
+
+
+@pytest.mark.parametrize("resistance", [47.0, 180.0])
+def test_on_resistance_of_known_resistor(resistance):
+    time = np.linspace(0, 50e-9, 5001)
+    current = 100e-6 * np.clip((time - 26e-9) / 2e-9, 0, 1) * np.clip((46e-9 - time) / 2e-9, 0, 1)
+    near = np.full_like(time, 0.9)
+    far = near - resistance * current
+    assert measure.on_resistance(time, near, far, current, 21e-9, 47e-9) == pytest.approx(resistance)
+
+    # current the other way
+    assert measure.on_resistance(time, far, near, -current, 21e-9, 47e-9) == pytest.approx(resistance)
+
+
+def test_on_resistance_rejects():
+    time = np.linspace(0, 50e-9, 501)
+    level = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.on_resistance(time, level, level, np.zeros_like(time), 0, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.on_resistance(time, level, level, np.ones_like(time), 40e-9, 60e-9)
+
+
+def test_charge_of_known_pulse():
+    time = uneven_grid(0, 20e-9, 0.01e-9, seed=3)
+    current = np.where((time > 5e-9) & (time < 7e-9), -50e-6, 0.0)
+    assert measure.charge(time, current, 4e-9, 10e-9) == pytest.approx(-100e-15, rel=0.02)
+    assert measure.charge(time, current, 8e-9, 10e-9) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.charge(time, current, 15e-9, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(time, current, 10e-9, 4e-9)

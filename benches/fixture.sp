@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* fixture.sp : sources and ADC load around the stage
+* ----------------------------------------------------------------------------
+* A deck instantiates the stage between inp, inn and outp, outn, and sets
+* its own values of the parameters below after including this file. vdd
+* comes from the deck or the corner.
+
+.include adc_load.sp
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+* vin_start and vin_end are differential (inp - inn), vsine a differential
+* peak and vac a differential AC magnitude.
+
+.param vicm=0.9 vocm=0.9
+.param code=4
+.param vin_start=0     vin_end=0       tstep=1        tedge=2n
+.param vsine=0         fsine=100k      vac=0
+.param ttrack=10n      tsample=1       tresume=2      tracking=0
+.param powerup=0       tramp=1n
+
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.param at_start={1-powerup}
+
+* ----------------------------------------------------------------------------
+* Supply, reference current and common mode
+* ----------------------------------------------------------------------------
+* With powerup = 1 these ramp from 0 over tramp, otherwise they are flat.
+
+vdd   vdd   0 pwl(0 {at_start*vdd} {tramp} {vdd})
+vss   vss   0 0
+iref  vdd   ibias pwl(0 {at_start*10u} {tramp} 10u)
+vocm  vocm  0 pwl(0 {at_start*vocm} {tramp} {vocm})
+
+* ----------------------------------------------------------------------------
+* Inputs through the source impedance
+* ----------------------------------------------------------------------------
+
+vsp   stepp 0 pwl(0 {at_start*(vicm+vin_start/2)} {tramp} {vicm+vin_start/2}
++     {tstep} {vicm+vin_start/2} {tstep+tedge} {vicm+vin_end/2}) ac {vac/2}
+vsn   stepn 0 pwl(0 {at_start*(vicm-vin_start/2)} {tramp} {vicm-vin_start/2}
++     {tstep} {vicm-vin_start/2} {tstep+tedge} {vicm-vin_end/2}) ac {-vac/2}
+vwp   sp    stepp sin(0 {vsine/2} {fsine})
+vwn   sn    stepn sin(0 {-vsine/2} {fsine})
+rsp   sp    inp 200
+rsn   sn    inn 200
+
+* ----------------------------------------------------------------------------
+* Trim code
+* ----------------------------------------------------------------------------
+
+vt0   t0    0 pwl(0 {at_start*b0*vdd} {tramp} {b0*vdd})
+vt0b  t0b   0 pwl(0 {at_start*(1-b0)*vdd} {tramp} {(1-b0)*vdd})
+vt1   t1    0 pwl(0 {at_start*b1*vdd} {tramp} {b1*vdd})
+vt1b  t1b   0 pwl(0 {at_start*(1-b1)*vdd} {tramp} {(1-b1)*vdd})
+vt2   t2    0 pwl(0 {at_start*b2*vdd} {tramp} {b2*vdd})
+vt2b  t2b   0 pwl(0 {at_start*(1-b2)*vdd} {tramp} {(1-b2)*vdd})
+
+* ----------------------------------------------------------------------------
+* ADC clock and load
+* ----------------------------------------------------------------------------
+* High is track. The clock holds until ttrack, so that the boost capacitors
+* are charged before the switches close, tracks, holds the sample from
+* tsample and tracks again from tresume. tracking = 1 starts it in track,
+* for DC and AC analyses only.
+
+vclk  clk   0 pwl(0 {tracking*vdd} {ttrack} {tracking*vdd} {ttrack+tedge} {vdd}
++     {tsample} {vdd} {tsample+tedge} 0 {tresume} 0 {tresume+tedge} {vdd})
+
+xadp  outp  holdp clk vdd vss topp bottomp adc_load
+xadn  outn  holdn clk vdd vss topn bottomn adc_load
+
+* The switches are open at the start of a transient, so the capacitors start
+* at the outputs' expected level, as if sampled earlier.
+.ic v(holdp)={at_start*(vocm+vin_start)} v(holdn)={at_start*(vocm-vin_start)}
