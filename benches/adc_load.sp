@@ -7,8 +7,8 @@
 .subckt adc_load in hold clk vdd vss top bottom
 
 * clock buffers
-* clkd lags clkb, so the gate is pulled down before the bottom plate is
-* grounded, and the bottom plate is released before the top reaches the gate.
+* clkd lags clkb, so that on entering track the gate pull-down and the
+* bottom plate's ground are released before the top plate reaches the gate.
 xib1  clkb clk  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xib2  clkb clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xid1  clkd clkb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

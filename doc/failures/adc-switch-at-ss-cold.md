@@ -15,3 +15,10 @@ capacitors as well (thd_hold_db, vn_hold_uvrms). The switch belongs to the
 ADC, which needs a bootstrapped or low-threshold switch at that corner.
 The settling and the trim's overshoot are still read at the capacitors,
 where the ADC samples them.
+
+The bench's switch was then replaced by a bootstrapped NMOS switch
+(benches/adc_load.sp), whose gate sits about one supply above its input in
+track. Its on-resistance reads 88 to 100 Ohm over 0.5 to 1.3 V at ss_cold
+and at most 107 Ohm at every corner (switch bench), and the thd bench at
+ss_cold and -40 C reads -82.2 dB at the outputs and -82.2 dB at the
+capacitors, with the capacitors within 0.06 mV of the outputs.
