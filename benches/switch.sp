@@ -6,8 +6,9 @@ riecomp switch: on-resistance and closing charge of the ADC sampling switch
 * for two clock periods. One copy is driven stiffly and has 100 uA drawn from
 * its capacitor late in each track phase. The other is driven through 200 Ohm
 * and shows what the driver sees when the switch closes, on the second
-* period of each level, when the capacitor already holds that level.
-* switch.py reads the record.
+* period of each level, when the capacitor already holds that level. Its
+* closing charge includes the recharge of the pedestal that the previous
+* opening left on the capacitor. switch.py reads the record.
 
 .include adc_load.sp
 
