@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench clean
+.PHONY: step test pytest signoff bench layout clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -23,6 +23,18 @@ BENCH  ?= step
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim signoff/riecomp.toml $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Layout of the ota core, Magic in batch
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl < /dev/null
+	test -s build/layout/ota.gds
 
 # ----------------------------------------------------------------------------
 # Tests: measurement library, then every sign-off configuration
