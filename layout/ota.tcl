@@ -57,7 +57,9 @@ proc via12 {x y} {
 }
 
 # horizontal tap strip with its contacts on m1
-proc tap_strip {kind x1 x2 y} {
+proc tap_strip {kind xa xb y} {
+    set x1 [expr {min($xa, $xb)}]
+    set x2 [expr {max($xa, $xb)}]
     if {$kind eq "p"} {
         set diff psubdiff
         set contact psc
@@ -230,7 +232,11 @@ foreach block {trim_bank cmfb} {
 set rails(y_vdd)   27.2
 set rails(y_vss)   -5.0
 set rails(x_vdd)   30.0
-set rails(x_vss)   35.5
+set rails(x_vss)   36.5
+set rails(y_ntap)  17.95
+set rails(x_ntap)  7.5
+set rails(y_ptap)  7.2
+set rails(x_ptap)  22.5
 set rails(y_nbias) -6.5
 set rails(y_ncasc) -7.5
 set rails(y_pcasc) -8.5
@@ -240,6 +246,14 @@ proc draw_rails {} {
     global rails
     tap_strip n [expr {-$rails(x_vdd)}] $rails(x_vdd) $rails(y_vdd)
     tap_strip p [expr {-$rails(x_vss)}] $rails(x_vss) $rails(y_vss)
+
+    # extra taps for latch-up distance, cascodes and sink cascodes
+    tap_strip n [expr {-$rails(x_ntap)}] $rails(x_ntap) $rails(y_ntap)
+    set x_tie [expr {$rails(x_vss) - 0.3}]
+    foreach sign {-1 1} {
+        tap_strip p [expr {$sign * $rails(x_ptap)}] [expr {$sign * $x_tie}] $rails(y_ptap)
+        vwire m1 [expr {$sign * $x_tie}] $rails(y_vss) $rails(y_ptap) 0.34
+    }
 
     # one n-well for every PMOS of the core
     rect nwell -30.8 16.0 30.8 27.8
