@@ -209,21 +209,80 @@ proc pad_via {name side finger} {
 }
 
 # ----------------------------------------------------------------------------
+# Sub-cells
+# ----------------------------------------------------------------------------
+# A sub-cell's pins are read from the labels of its saved .mag, and a
+# placed copy maps them to the top cell. A copy with flip set is mirrored
+# about its own west edge.
+
+proc read_pins {cell} {
+    set handle [open $cell.mag r]
+    set text [read $handle]
+    close $handle
+
+    set scale 2.0
+    set pins [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2.0 * $numerator / $denominator}]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name] ||
+                  [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            dict lappend pins $name [list $layer [expr {$x1 * $scale / 200.0}] [expr {$y1 * $scale / 200.0}] \
+                                                 [expr {$x2 * $scale / 200.0}] [expr {$y2 * $scale / 200.0}]]
+        }
+    }
+    return $pins
+}
+
+proc place_block {name cell x y flip} {
+    global block
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell child 0 0 parent [um $x] [um $y] h
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    }
+    set block($name,x) $x
+    set block($name,y) $y
+    set block($name,flip) $flip
+    set block($name,pins) [read_pins $cell]
+}
+
+# pin of a placed copy as {layer x1 y1 x2 y2}, first label of that name
+proc pin {name net} {
+    global block
+    if {![dict exists $block($name,pins) $net]} {
+        error "$name has no pin $net"
+    }
+    lassign [lindex [dict get $block($name,pins) $net] 0] layer x1 y1 x2 y2
+    set y1 [expr {$block($name,y) + $y1}]
+    set y2 [expr {$block($name,y) + $y2}]
+    if {$block($name,flip)} {
+        return [list $layer [expr {$block($name,x) - $x2}] $y1 [expr {$block($name,x) - $x1}] $y2]
+    }
+    return [list $layer [expr {$block($name,x) + $x1}] $y1 [expr {$block($name,x) + $x2}] $y2]
+}
+
+proc pin_center {name net} {
+    lassign [pin $name $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc cell_size {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+}
+
+# ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
 
 source [file join $layout_dir stage1.tcl]
 source [file join $layout_dir stage2.tcl]
 
-set cells_ready 1
-foreach block {trim_bank cmfb} {
-    set script [file join $layout_dir $block.tcl]
-    if {[file exists $script]} {
-        source $script
-    } else {
-        set cells_ready 0
-    }
-}
+source [file join $layout_dir trim_bank.tcl]
 
 # ----------------------------------------------------------------------------
 # Rails and bias buses
@@ -304,6 +363,109 @@ proc wire_core {} {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Trim banks
+# ----------------------------------------------------------------------------
+# The banks sit outside the stage-2 halves with their west edge, where o1
+# and out are, turned to the core. Their gate pins drop to the trim buses
+# under the whole macro.
+
+set bank(x)     42.5
+set bank(y)     -9.5
+set bank(x_o1)  38.0
+set bank(x_out) 39.0
+set bank(x_vdd) 40.0
+set bank(x_vss) 36.0
+set bank(bus_x) 68.0
+
+set buses {t0 -11.3 t0b -12.1 t1 -12.9 t1b -13.7 t2 -14.5 t2b -15.3 vss -16.3 vdd -17.3}
+
+proc place_banks {} {
+    global bank
+    place_block bankp trim_bank [expr {-$bank(x)}] $bank(y) 1
+    place_block bankn trim_bank $bank(x) $bank(y) 0
+}
+
+proc wire_banks {} {
+    global bank buses rails stage1 stage2
+
+    # buses under the macro
+    foreach {net y} $buses {
+        set width [expr {$net eq "vdd" || $net eq "vss" ? 0.6 : 0.32}]
+        hwire m2 $y [expr {-$bank(bus_x)}] $bank(bus_x) $width
+    }
+
+    foreach {name side sign} {bankp p -1 bankn n 1} {
+
+        # o1 from the stage-2 gate route, out from the drain track
+        lassign [pin_center $name o1] x_pin y_pin
+        set x [expr {$sign * $bank(x_o1)}]
+        hwire m2 $stage1(y_o1) [expr {$sign * $stage1(x_o1)}] $x
+        via2 $x $stage1(y_o1)
+        via2 $x $y_pin
+        vwire m3 $x $stage1(y_o1) $y_pin
+        hwire m2 $y_pin $x $x_pin
+
+        lassign [pin_center $name out] x_pin y_pin
+        set x [expr {$sign * $bank(x_out)}]
+        hwire m2 $stage2(track_out) $stage2(x_out_$side) $x
+        via2 $x $stage2(track_out)
+        via2 $x $y_pin
+        vwire m3 $x $stage2(track_out) $y_pin
+        hwire m2 $y_pin $x $x_pin
+
+        # gate pins, m2 stub down to an m3 drop
+        foreach net {t0 t0b t1 t1b t2 t2b} {
+            lassign [pin $name $net] layer x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2.0}]
+            set y_stub [expr {$y1 - 0.7}]
+            set y_bus [dict get $buses $net]
+            vwire m2 $x $y_stub $y1
+            via2 $x $y_stub
+            via2 $x $y_bus
+            vwire m3 $x $y_stub $y_bus
+        }
+
+        # supplies, an m3 drop in the widest gap between the gate drops
+        set drops {}
+        foreach net {t0 t0b t1 t1b t2 t2b} {
+            lappend drops [lindex [pin_center $name $net] 0]
+        }
+        foreach net {vdd vss} {
+            lassign [pin $name $net] layer x1 y1 x2 y2
+            set best_x $x1
+            set best_gap 0.0
+            for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.05}]} {
+                set gap [tcl::mathfunc::min {*}[lmap drop $drops {expr {abs($x - $drop)}}]]
+                if {$gap > $best_gap} {
+                    set best_x $x
+                    set best_gap $gap
+                }
+            }
+            if {$best_gap < 1.0} {
+                error "$name: no room for the $net drop between the gate drops"
+            }
+            set y_bus [dict get $buses $net]
+            vwire m3 $best_x $y_bus $y1 0.8
+            via2 $best_x $y_bus
+        }
+
+        # core supplies to the buses
+        set x [expr {$sign * $bank(x_vss)}]
+        via12 $x $rails(y_vss)
+        via2 $x [dict get $buses vss]
+        vwire m3 $x $rails(y_vss) [dict get $buses vss]
+
+        set x [expr {$sign * $bank(x_vdd)}]
+        set x_strip [expr {$sign * ($rails(x_vdd) - 0.3)}]
+        via1 $x_strip $rails(y_vdd)
+        hwire m2 $rails(y_vdd) $x_strip $x
+        via2 $x $rails(y_vdd)
+        via2 $x [dict get $buses vdd]
+        vwire m3 $x $rails(y_vdd) [dict get $buses vdd]
+    }
+}
+
 proc label_ports {} {
     global dev rails stage1 stage2
     port_label vdd   m1 0.0 $rails(y_vdd)   1
@@ -317,6 +479,12 @@ proc label_ports {} {
     port_label nbias m2 0.0 $rails(y_nbias) 10
     port_label ncasc m2 0.0 $rails(y_ncasc) 11
     port_label pcasc m2 1.5 $rails(y_pcasc) 12
+    global buses
+    set index 13
+    foreach net {t0 t0b t1 t1b t2 t2b} {
+        port_label $net m2 0.0 [dict get $buses $net] $index
+        incr index
+    }
     port_label o1p   m2 [expr {1.0 - $stage1(x_o1)}] $stage1(track_o1p)
     port_label o1n   m2 [expr {$stage1(x_o1) - 1.0}] $stage1(track_o1n)
 }
@@ -331,17 +499,20 @@ proc draw_ota {} {
     make_stage1_devices
     make_stage2_devices p -1
     make_stage2_devices n  1
+    draw_trim_bank
 
     load ota
     place_stage1
     place_stage2 p -1
     place_stage2 n  1
+    place_banks
 
     draw_rails
     wire_stage1
     wire_stage2 p -1
     wire_stage2 n  1
     wire_core
+    wire_banks
 
     label_ports
     save ota
