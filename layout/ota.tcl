@@ -283,6 +283,7 @@ source [file join $layout_dir stage1.tcl]
 source [file join $layout_dir stage2.tcl]
 
 source [file join $layout_dir trim_bank.tcl]
+source [file join $layout_dir cmfb.tcl]
 
 # ----------------------------------------------------------------------------
 # Rails and bias buses
@@ -466,6 +467,80 @@ proc wire_banks {} {
     }
 }
 
+# ----------------------------------------------------------------------------
+# CMFB cell
+# ----------------------------------------------------------------------------
+# The cell sits on the axis under the buses, its vdd strip facing the vdd
+# bus. outp and outn come down the bank columns to its side pins. Its south
+# pins are taken round its east side to the bias buses, and its vss round
+# the west side.
+
+set cmfb(top)      -18.7
+set cmfb(y_nbias)  -45.0
+set cmfb(y_pcasc)  -46.0
+set cmfb(y_vss)    -47.5
+set cmfb(y_stub)   -44.3
+set cmfb(x_nbias)  31.0
+set cmfb(x_pcasc)  32.2
+set cmfb(x_vss)    -32.5
+
+proc place_cmfb {width height} {
+    global cmfb
+    place_block cmfb cmfb [expr {-$width / 2.0}] [expr {$cmfb(top) - $height}] 0
+}
+
+proc wire_cmfb {} {
+    global cmfb bank buses rails stage2
+
+    # vdd straight up to its bus, away from the strip's ends
+    lassign [pin cmfb vdd] layer x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    vwire m3 $x $y2 [dict get $buses vdd] 0.8
+    via2 $x [dict get $buses vdd]
+
+    # outputs down the bank columns
+    foreach {net sign} {outp -1 outn 1} {
+        lassign [pin_center cmfb $net] x_pin y_pin
+        set x [expr {$sign * $bank(x_out)}]
+        vwire m3 $x $stage2(track_out) $y_pin
+        via2 $x $y_pin
+        hwire m2 $y_pin $x $x_pin
+    }
+
+    # nbias and pcasc round the east side to their buses
+    foreach {net y_bus} [list nbias $rails(y_nbias) pcasc $rails(y_pcasc)] {
+        lassign [pin_center cmfb $net] x_pin y_pin
+        lassign [pin cmfb $net] - - y_edge
+        set y_run $cmfb(y_$net)
+        set x_column $cmfb(x_$net)
+        vwire m3 $x_pin $y_edge $y_run
+        via2 $x_pin $y_run
+        hwire m2 $y_run $x_pin $x_column
+        via2 $x_column $y_run
+        vwire m3 $x_column $y_run $y_bus
+        via2 $x_column $y_bus
+    }
+    hwire m2 $rails(y_pcasc) 0.0 $cmfb(x_pcasc)
+
+    # vss round the west side
+    lassign [pin cmfb vss] layer x1 y1 x2 y2
+    set x [expr {$x1 + 2.0}]
+    vwire m3 $x $y1 $cmfb(y_vss) 0.8
+    via2 $x $cmfb(y_vss)
+    hwire m2 $cmfb(y_vss) $x $cmfb(x_vss) 0.6
+    via2 $cmfb(x_vss) $cmfb(y_vss)
+    vwire m3 $cmfb(x_vss) $cmfb(y_vss) [dict get $buses vss]
+    via2 $cmfb(x_vss) [dict get $buses vss]
+
+    # vocm and cmo, short m3 stubs for their labels
+    foreach net {vocm cmo} {
+        lassign [pin cmfb $net] layer x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        vwire m3 $x $y1 $cmfb(y_stub)
+        set cmfb(label_$net) [list $x [expr {$cmfb(y_stub) + 0.2}]]
+    }
+}
+
 proc label_ports {} {
     global dev rails stage1 stage2
     port_label vdd   m1 0.0 $rails(y_vdd)   1
@@ -475,6 +550,9 @@ proc label_ports {} {
     port_label outp  m2 $stage2(x_out_p) $stage2(track_out) 5
     port_label outn  m2 $stage2(x_out_n) $stage2(track_out) 6
     lassign $dev(load,bottom,9) - y1 - y2
+    global cmfb
+    port_label vocm  m3 {*}$cmfb(label_vocm) 7
+    port_label cmo   m3 {*}$cmfb(label_cmo)  8
     port_label cmi   m1 0.0 [expr {($y1 + $y2) / 2.0}] 9
     port_label nbias m2 0.0 $rails(y_nbias) 10
     port_label ncasc m2 0.0 $rails(y_ncasc) 11
@@ -500,12 +578,15 @@ proc draw_ota {} {
     make_stage2_devices p -1
     make_stage2_devices n  1
     draw_trim_bank
+    draw_cmfb
+    set size [cell_size cmfb]
 
     load ota
     place_stage1
     place_stage2 p -1
     place_stage2 n  1
     place_banks
+    place_cmfb {*}$size
 
     draw_rails
     wire_stage1
@@ -513,6 +594,7 @@ proc draw_ota {} {
     wire_stage2 n  1
     wire_core
     wire_banks
+    wire_cmfb
 
     label_ports
     save ota

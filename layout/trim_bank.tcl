@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 namespace eval trim_bank {
-    variable c0_units 5
-    variable unit_um  9.9
-    variable columns  4
+    variable c0_units   5
+    variable c0_unit_um 9.9
+    variable unit_um    9.9
+    variable columns    4
 }
 
 # Sourced into the top script's session. Every helper lives in this
@@ -105,6 +106,7 @@ proc ring_half {kind nf} {
 
 proc draw {} {
     variable c0_units
+    variable c0_unit_um
     variable unit_um
     variable columns
 
@@ -276,47 +278,47 @@ proc draw {} {
     # Capacitor array
     # ------------------------------------------------------------------
     # Units are turned so that the bottom-plate contact strip faces
-    # south. Their m3 plates sit in one m3 sheet (z). Each top plate
+    # south. C0 may have its own unit size, so each row is as tall as
+    # its largest unit. Their m3 plates sit in one m3 sheet (z). Each top plate
     # rises on m4 to a track of its net in the channel above its row,
     # and the tracks run west to the risers. Nets are placed in the
     # order of their tracks, so a riser never crosses a lower track.
 
-    set nets {}
-    for {set k 0} {$k < $c0_units} {incr k} { lappend nets o1 }
-    lappend nets b0 b1 b1 b2 b2 b2 b2
+    set units {}
+    for {set k 0} {$k < $c0_units} {incr k} { lappend units o1 $c0_unit_um }
+    foreach net {b0 b1 b1 b2 b2 b2 b2} { lappend units $net $unit_um }
 
-    set u $unit_um
-    set plate_x [expr {$u / 2.0 + 0.2}]
-    set plate_y [expr {$u / 2.0 + 0.93}]
-    set top_x   [expr {$u / 2.0 - 0.195}]
-    set top_n   [expr {$u / 2.0 + 0.535}]
-    set strip_s [expr {$u / 2.0 + 0.91}]
-    set pitch_x [expr {2.0 * $plate_x + 1.2}]
     set sheet_y 1.9
     set z_y1    1.9
     set z_y2    2.6
 
-    set rows [expr {([llength $nets] + $columns - 1) / $columns}]
-    set y [expr {$sheet_y + 0.5 + $plate_y}]
+    set count [expr {[llength $units] / 2}]
+    set rows  [expr {($count + $columns - 1) / $columns}]
+    set row_low [expr {$sheet_y + 0.5}]
+    set sheet_east $sheet_x
     set rises {}
     set k 0
     for {set row 0} {$row < $rows} {incr row} {
-        set row_nets [lrange $nets [expr {$row * $columns}] [expr {$row * $columns + $columns - 1}]]
+        set row_units [lrange $units [expr {2 * $row * $columns}] [expr {2 * ($row + 1) * $columns - 1}]]
         set order {}
-        foreach net $row_nets {
+        set plate_y 0.0
+        foreach {net u} $row_units {
             if {[lsearch $order $net] < 0} { lappend order $net }
+            set plate_y [expr {max($plate_y, $u / 2.0 + 0.93)}]
         }
-        set track_y0 [expr {$y + $top_n + 0.9}]
-        set column 0
-        foreach net $row_nets {
-            set cx [expr {$sheet_x + 0.5 + $plate_x + $column * $pitch_x}]
+        set y [expr {$row_low + $plate_y}]
+        set track_y0 [expr {$y + $plate_y - 0.395 + 0.9}]
+        set x [expr {$sheet_x + 0.5}]
+        foreach {net u} $row_units {
+            set cx [expr {$x + $u / 2.0 + 0.2}]
             place xc$k cap_mim_m3_1 $cx $y 90 w $u l $u
             set ty [expr {$track_y0 + 1.2 * [lsearch $order $net]}]
-            vwire m4 $cx [expr {$y + $top_n - 0.5}] [expr {$ty + 0.3}] 1.0
+            vwire m4 $cx [expr {$y + $u / 2.0 + 0.035}] [expr {$ty + 0.3}] 1.0
             dict set east_end $net $cx
-            incr column
+            set x [expr {$x + $u + 1.6}]
             incr k
         }
+        set sheet_east [expr {max($sheet_east, $x - 0.7)}]
         foreach net $order {
             set ty [expr {$track_y0 + 1.2 * [lsearch $order $net]}]
             set rx [dict get $riser_x $net]
@@ -325,9 +327,8 @@ proc draw {} {
             dict lappend rises $net $ty
         }
         set sheet_top [expr {$y + $plate_y}]
-        set y [expr {$track_y0 + 1.2 * [llength $order] + 0.1 + $strip_s}]
+        set row_low [expr {$track_y0 + 1.2 * [llength $order] + 0.1}]
     }
-    set sheet_east [expr {$sheet_x + 0.5 + $columns * $pitch_x - 0.7}]
     rect m3 $sheet_x $sheet_y $sheet_east [expr {$sheet_top + 0.5}]
 
     # risers from the m2 tracks up to the highest track of each net

@@ -10,8 +10,28 @@
 .subckt cmfb vdd vss outp outn vocm cmo nbias pcasc
 
 * averaging network, bypassed for the error pair's input pole
-xra1  outp cm   vss sky130_fd_pr__res_high_po_0p35 l=120
-xra2  outn cm   vss sky130_fd_pr__res_high_po_0p35 l=120
+* each 120 um resistor is drawn as ten 12 um segments in series, each with
+* its own end resistance, so the segments are listed as drawn
+xra1a outp   ra1_1  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1b ra1_1  ra1_2  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1c ra1_2  ra1_3  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1d ra1_3  ra1_4  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1e ra1_4  ra1_5  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1f ra1_5  ra1_6  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1g ra1_6  ra1_7  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1h ra1_7  ra1_8  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1i ra1_8  ra1_9  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra1j ra1_9  cm     vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2a outn   ra2_1  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2b ra2_1  ra2_2  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2c ra2_2  ra2_3  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2d ra2_3  ra2_4  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2e ra2_4  ra2_5  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2f ra2_5  ra2_6  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2g ra2_6  ra2_7  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2h ra2_7  ra2_8  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2i ra2_8  ra2_9  vss sky130_fd_pr__res_high_po_0p35 l=12
+xra2j ra2_9  cm     vss sky130_fd_pr__res_high_po_0p35 l=12
 xca1  outp cm       sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xca2  outn cm       sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -24,7 +44,13 @@ xm10  d10  vocm s10  vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.3
 * split tail and degeneration
 xm13  s9   nbias vss vss sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 xm14  s10  nbias vss vss sky130_fd_pr__nfet_01v8     w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xrdeg s9   s10  vss sky130_fd_pr__res_high_po_0p35 l=60
+* drawn as six 10 um segments in series
+xrdega s9     rdeg_1 vss sky130_fd_pr__res_high_po_0p35 l=10
+xrdegb rdeg_1 rdeg_2 vss sky130_fd_pr__res_high_po_0p35 l=10
+xrdegc rdeg_2 rdeg_3 vss sky130_fd_pr__res_high_po_0p35 l=10
+xrdegd rdeg_3 rdeg_4 vss sky130_fd_pr__res_high_po_0p35 l=10
+xrdege rdeg_4 rdeg_5 vss sky130_fd_pr__res_high_po_0p35 l=10
+xrdegf rdeg_5 s10    vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * mirror input for the stage-1 loads, half their width
 * a cascoded diode on each side keeps the pair's drains equal
