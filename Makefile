@@ -40,7 +40,7 @@ layout:
 # Tests: measurement library, then every sign-off configuration
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval trim_bank {
-    variable c0_units   5
+    variable c0_units   4
     variable c0_unit_um 9.9
     variable unit_um    9.9
     variable columns    4

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * trim_bank.sp : Miller nulling resistor and switched capacitor bank
 * ----------------------------------------------------------------------------
-* Cc = (5 + code) Cu. The switches sit at o1, the quietest node of the
+* Cc = (4 + code) Cu. The switches sit at o1, the quietest node of the
 * bank, and use lvt devices because o1 is near 0.8 V at ss_cold, where
 * standard-threshold gates barely conduct. Each gate is scaled with its
 * capacitor, so every branch has the same time constant.
@@ -12,19 +12,21 @@
 * operating point) gives 2.5 pF. The relation leaves out C1, the lead of
 * Rz and the summing-node pole. The 50 mV steps of the trim sweep put the
 * typical part at Q = 0.56 with 9 units, so Cu = 202 fF and Cc(4) = 1.8 pF.
+* On the extracted core, five fixed units put the typical part at code 3
+* (Q 0.563, code 4 at 0.525): the drawn wiring adds to C1 and CL. Four
+* fixed units give Cc(4) = 8 Cu = 1.6 pF and put it back at code 4.
 
 .subckt trim_bank vdd vss o1 out t0 t0b t1 t1b t2 t2b
 
 * nulling resistor, about 1.2/gm5
 xrz   out  z    vss sky130_fd_pr__res_high_po_1p41 l=6
 
-* fixed part, five units
+* fixed part, four units
 * top plate first, bottom plate on z to keep its substrate load off o1
 xc0a  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0b  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0c  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc0d  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xc0e  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * bit 0, one unit
 xc1a  b0   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
