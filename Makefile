@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench crossings layout clean
+.PHONY: step test pytest signoff bench crossings layout layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -35,6 +35,11 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl < /dev/null
 	test -s build/layout/ota.gds
+
+# the layout's picture for the README, from the built GDS (KLayout's Python)
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/plots/ota_layout.png --width 1400 --height 700
 
 # ----------------------------------------------------------------------------
 # Tests: measurement library, then every sign-off configuration

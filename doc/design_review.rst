@@ -251,8 +251,85 @@ note under doc/failures.
        ss_cold (about 44 kOhm at 0.9 V and -40 C), so THD at the sampling
        capacitors is -35 dB there while the driver's outputs read -82 dB.
      - serious (for the ADC)
-     - No change to the driver, which cannot mend the ADC's switch. THD
-       and noise are judged at the driver's outputs under the ADC load,
-       and the benches print both at the capacitors too. The ADC needs a
-       bootstrapped or low-threshold switch at that corner.
-     - thd and noise benches (thd_hold_db, vn_hold_uvrms)
+     - The bench's switch is now a bootstrapped NMOS switch
+       (benches/adc_load.sp), as a SAR ADC on this supply uses. THD and
+       noise are judged at the driver's outputs under that load, and the
+       benches print both at the capacitors too.
+     - switch bench (project row switch_ron, at most 200 Ohm over 0.5 to
+       1.3 V); thd and noise benches (thd_hold_db, vn_hold_uvrms)
+   * - F6
+     - The first switch bench read the on-resistance while the sampling
+       capacitor recharged after each input step, where the boost
+       network's own currents flow, and printed 4 Ohm against about 90.
+     - moderate
+     - The ratio is read from 10 ns after the clock edge to the end of the
+       track phase, when only the test current flows.
+     - switch bench; doc/failures/switch-ron-read-during-recharge.md
+   * - F7
+     - The startup bench kept its first power-up's figures as vectors,
+       which ngspice drops when the second transient starts a new plot.
+     - moderate
+     - The first run's figures are kept in control variables.
+     - startup bench at every corner
+   * - F8
+     - The first trim bank GDS, written after Magic's full DRC style was
+       selected, lost the resistor implant, metal 4 and the MIM layer, so
+       Rz read as plain poly.
+     - serious
+     - The GDS is written right after drawing, before the DRC style
+       changes.
+     - lvs of the ota configuration
+   * - F9
+     - The CMFB layout script reused the variables of the cell's edge for
+       the ends of the degeneration resistor, and drew outn over the cm
+       line. Magic's DRC could not see the short.
+     - serious
+     - The resistor chains' ends have names of their own.
+     - lvs of the ota configuration
+   * - F10
+     - The input pair's dummy fingers read as a third lvt device on the
+       tail, with their gates on vss.
+     - moderate
+     - Each dummy's gate is tied to its own outer stripe, so the match
+       drops it as a shorted dummy; the pair's sixteen fingers stay
+       separate devices.
+     - lvs of the ota configuration; offset run on the extracted ota
+   * - F11
+     - The first core had one tap strip at each edge, and the stage-1
+       cascodes and stage-2 sink cascodes lay over 15 um from a tap (LU.2,
+       LU.3).
+     - serious
+     - An n-tap strip between the stage-1 cascodes and loads, a p-tap
+       strip under each sink cascode.
+     - drc of the ota configuration (Magic's full rules)
+   * - F12
+     - Each trim bank's supply was dropped to its bus as an m3 rectangle
+       over the whole pin, which shorted the trim bits t0 to t2 to vss and
+       their complements to vdd.
+     - fatal
+     - Each supply drops as a 0.8 um strap in the widest gap between the
+       gate drops; the script stops when no gap of 1 um is left.
+     - lvs of the ota configuration; planted fault bit_bus_short (two bit
+       buses on one track) fails lvs
+   * - F13
+     - On the extracted core, five fixed units of C0 put the typical part
+       at code 3 (Q 0.563), because the wiring adds to C1 and CL.
+     - moderate
+     - Four fixed units in the schematic and the layout script; tt trims
+       to code 4 with Q 0.564.
+     - trim bench at tt (row trim_q, printed code)
+   * - F14
+     - Under mismatch the output common mode leaves vocm by 24.2 mV sigma
+       (mean -4.8 mV, worst sample -77.3 mV of 50 at tt), from the
+       current-ratio errors between the stage-1 tail, the split tails and
+       the load mirror across the degenerated error pair. With vocm moved
+       down by 77.3 mV, THD at ss_cold reads -80.2 dB at worst; moved up
+       by the same amount, -66.6 dB at 85 C, 0.6 dB inside the limit and
+       outside the stretch row.
+     - moderate
+     - Not mended in this round: no row is missed. The margin upward is
+       the stage-2 PMOS's VSD at 1.62 V. Larger current-source areas or
+       more error-pair gm (within the cmfb_crossover row) would cut the
+       sigma.
+     - offset run with 50 samples (benches/offset_summary.py); thd bench
+       at ss_cold with vocm at 0.8227 V and 0.9773 V
