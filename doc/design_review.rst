@@ -179,8 +179,8 @@ figures. The table lists the faults found and where each is covered.
      - The fixture starts every transient in hold. Operating-point, AC and
        noise decks give the switch its track-phase state explicitly. The
        thd and startup benches print the tracking error.
-     - project row track_error (at most 1 mV) on the thd and startup
-       benches at every corner
+     - project rows thd_tracking and startup_tracking (at most 1 mV) at
+       every corner; switch bench (row switch_ron)
    * - L1
      - With ota drawn, thd, noise and offset run on the extracted core and
        must be labelled so.

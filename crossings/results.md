@@ -29,3 +29,31 @@
 | startup | ff_cold_lv | Output common-mode error after power-up from either rail | at most 20 | 1.8396 | mV | ff_cold_lv | 1.8396 | 1.8396 | met on the schematic |
 | startup | ff_cold_lv | Largest output to sampling-capacitor difference in track after power-up from either rail | at most 1 | 0.00013485 | mV | ff_cold_lv | 0.00013485 | 0.00013485 | met on the schematic |
 | cmfb | ff_cold_lv | Common-mode loop phase margin, worst of all eight codes, extracted core | at least 50 | 69.11 | deg | ff_cold_lv temp=85 | 69.11 | 71.55 | met on the schematic |
+| trim | ff_cold_lv | Differential loop phase margin at the trimmed code, extracted core | at least 60 | 70.34 | deg | ff_cold_lv temp=85 | 70.34 | 71.56 | met on the schematic |
+| trim | ff_cold_lv | Closed-loop pole Q at the trimmed code, at the tester's conditions | at least 0.5, at most 0.6 | 0.5684 |  | ff_cold_lv temp=-40 | 0.5684 | 0.5684 | met on the schematic |
+| trim | ff_cold_lv | Settling of a 0.8 V differential output step to 0.1 % at the trimmed code, extracted core | at most 250 | 88.519 | ns | ff_cold_lv temp=85 | 59.883 | 88.519 | met on the schematic |
+| trim | ff_cold_lv | Common-mode crossover at code 0 over the differential crossover at the trimmed code | at most 0.5 | 0.4692 |  | ff_cold_lv temp=85 | 0.4127 | 0.4692 | met on the schematic |
+| trim | ff_cold_lv | Settling of a 100 mV differential output step through mid-rail to 0.1 % at the trimmed code | at most 250 | 70.887 | ns | ff_cold_lv temp=85 | 51.263 | 70.887 | met on the schematic |
+| switch | ff_cold_lv | On-resistance of the ADC sampling switch, worst over 0.5 to 1.3 V | at most 200 | 129.94 | Ohm | ff_cold_lv temp=85 | 74.7 | 129.94 | met |
+| step | ff_hot_rhigh | Settling of the 0.8 V step at code 4, untrimmed, typical | at most 250 | 92.66 | ns | ff_hot_rhigh | 92.66 | 92.66 | met on the schematic |
+| step | ff_hot_rhigh | Closed-loop differential gain from the input pins, 0.4 V input step | at least 1.98, at most 2.02 | 1.9893 |  | ff_hot_rhigh | 1.9893 | 1.9893 | met on the schematic |
+| startup | ff_hot_rhigh | Output common-mode error after power-up from either rail | at most 20 | 15.205 | mV | ff_hot_rhigh | 15.205 | 15.205 | met on the schematic |
+| startup | ff_hot_rhigh | Largest output to sampling-capacitor difference in track after power-up from either rail | at most 1 | 7.1707e-05 | mV | ff_hot_rhigh | 7.1707e-05 | 7.1707e-05 | met on the schematic |
+| cmfb | ff_hot_rhigh | Common-mode loop phase margin, worst of all eight codes, extracted core | at least 50 | 75.14 | deg | ff_hot_rhigh temp=85 | 75.14 | 76.82 | met on the schematic |
+| trim | ff_hot_rhigh | Differential loop phase margin at the trimmed code, extracted core | at least 60 | 71.39 | deg | ff_hot_rhigh temp=85 | 71.39 | 73.21 | met on the schematic |
+| trim | ff_hot_rhigh | Closed-loop pole Q at the trimmed code, at the tester's conditions | at least 0.5, at most 0.6 | 0.5555 |  | ff_hot_rhigh temp=-40 | 0.5555 | 0.5555 | met on the schematic |
+| trim | ff_hot_rhigh | Settling of a 0.8 V differential output step to 0.1 % at the trimmed code, extracted core | at most 250 | 92.66 | ns | ff_hot_rhigh temp=85 | 65.99 | 92.66 | met on the schematic |
+| trim | ff_hot_rhigh | Common-mode crossover at code 0 over the differential crossover at the trimmed code | at most 0.5 | 0.3271 |  | ff_hot_rhigh temp=85 | 0.2827 | 0.3271 | met on the schematic |
+| trim | ff_hot_rhigh | Settling of a 100 mV differential output step through mid-rail to 0.1 % at the trimmed code | at most 250 | 76.381 | ns | ff_hot_rhigh temp=85 | 47.896 | 76.381 | met on the schematic |
+| switch | ff_hot_rhigh | On-resistance of the ADC sampling switch, worst over 0.5 to 1.3 V | at most 200 | 105.92 | Ohm | ff_hot_rhigh temp=85 | 55.75 | 105.92 | met |
+| step | ss_cold_rlow | Settling of the 0.8 V step at code 4, untrimmed, typical | at most 250 | 57.15 | ns | ss_cold_rlow | 57.15 | 57.15 | met on the schematic |
+| step | ss_cold_rlow | Closed-loop differential gain from the input pins, 0.4 V input step | at least 1.98, at most 2.02 | 1.9881 |  | ss_cold_rlow | 1.9881 | 1.9881 | met on the schematic |
+| startup | ss_cold_rlow | Output common-mode error after power-up from either rail | at most 20 | 1.429 | mV | ss_cold_rlow | 1.429 | 1.429 | met on the schematic |
+| startup | ss_cold_rlow | Largest output to sampling-capacitor difference in track after power-up from either rail | at most 1 | 0.00055975 | mV | ss_cold_rlow | 0.00055975 | 0.00055975 | met on the schematic |
+| cmfb | ss_cold_rlow | Common-mode loop phase margin, worst of all eight codes, extracted core | at least 50 | 69.29 | deg | ss_cold_rlow temp=85 | 69.29 | 72.13 | met on the schematic |
+| trim | ss_cold_rlow | Differential loop phase margin at the trimmed code, extracted core | at least 60 | 70.46 | deg | ss_cold_rlow temp=85 | 70.46 | 71.88 | met on the schematic |
+| trim | ss_cold_rlow | Closed-loop pole Q at the trimmed code, at the tester's conditions | at least 0.5, at most 0.6 | 0.572 |  | ss_cold_rlow temp=-40 | 0.572 | 0.572 | met on the schematic |
+| trim | ss_cold_rlow | Settling of a 0.8 V differential output step to 0.1 % at the trimmed code, extracted core | at most 250 | 83.298 | ns | ss_cold_rlow temp=85 | 57.15 | 83.298 | met on the schematic |
+| trim | ss_cold_rlow | Common-mode crossover at code 0 over the differential crossover at the trimmed code | at most 0.5 | 0.4669 |  | ss_cold_rlow temp=85 | 0.4113 | 0.4669 | met on the schematic |
+| trim | ss_cold_rlow | Settling of a 100 mV differential output step through mid-rail to 0.1 % at the trimmed code | at most 250 | 67.073 | ns | ss_cold_rlow temp=85 | 37.902 | 67.073 | met on the schematic |
+| switch | ss_cold_rlow | On-resistance of the ADC sampling switch, worst over 0.5 to 1.3 V | at most 200 | 141 | Ohm | ss_cold_rlow temp=85 | 102.85 | 141 | met |
