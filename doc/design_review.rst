@@ -199,7 +199,9 @@ figures. The table lists the faults found and where each is covered.
      - The eight-code sweep at the tester's conditions recurs in the trim,
        tester and model benches, which may push CI past its budget.
      - note
-     - CI time is measured after the first extracted run.
+     - CI time is measured after the first extracted run: 19 min 42 s on
+       8 cores for .ci/run on a clean clone with the drawn core, before
+       the tester and the model are added.
      - CI run time in the README
 
 4. Faults found while building

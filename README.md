@@ -99,12 +99,19 @@ and the extraction are never committed.
 
 ## 2. Results
 
-The rows below are from the runs named in the Run column, at commit
-70e5388 (the circuit and layout as committed here). Every bench runs on the
-netlist that Magic extracts from the drawn ota (with wiring capacitance),
-with bias and feedback as schematics, which are not drawn. Where a row names
-temperatures, the worst over -40, 27 and 85 C at each corner is given. The
-`signoff sim` runs are one bench at one corner each.
+The rows below are the worst figures of the `signoff run` that .ci/run made
+on a clean clone of commit cb2fca9 (build/signoff/riecomp/spec/table.md and
+build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
+and, where a row names them, -40, 27 and 85 C at each corner. The one-bench
+`signoff sim` runs named in the Run column, made while working at commit
+70e5388 (the same circuit and layout), gave the same figures. Every bench
+runs on the netlist that Magic extracts from the drawn ota (with wiring
+capacitance), with bias and feedback as schematics, which are not drawn.
+The ota configuration labels its cmfb_pm rows "layout". The riecomp
+configuration (kind models) labels every row "met on the schematic",
+although each run's cell netlist (cells.spice in the run's folder) holds ota
+as extracted by Magic. That label is signoff's, and stands as an open
+'tool:' item in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -113,7 +120,7 @@ temperatures, the worst over -40, 27 and 85 C at each corner is given. The
 | trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5636 to 0.5708 | every corner | extracted ota | sim trim, each corner |
 | loop_pm | at least 60 deg | 70.09 deg | ff_hot, 85 C | extracted ota | sim trim, each corner |
 | settling, trimmed | at most 250 ns | 92.6 ns | ss_cold, 85 C | extracted ota | sim trim, each corner |
-| cmfb_pm, worst code | at least 50 deg | 69.35 deg | ff_hot, 85 C | extracted ota | sim cmfb, each corner |
+| cmfb_pm, worst code | at least 50 deg | 69.35 deg | ff_hot, 85 C | extracted ota | sim cmfb, each corner; also the ota configuration |
 | cmfb_startup | at most 20 mV | 11.97 mV | ff_hot | extracted ota | sim startup, each corner |
 | thd, code 7 | at most -66 dB | -74.34 dB | ss_cold, 85 C | extracted ota | sim thd, each corner |
 | noise, worst code | at most 400 uV | 207.0 uV | ss_cold, 85 C | extracted ota (.noise) | sim noise, each corner |
@@ -290,7 +297,10 @@ then print signoff/pending:
 
 One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
-`make test`. It fails when signoff says FAIL. CI_TIME
+`make test`. It fails when signoff says FAIL. On a clean clone of commit
+cb2fca9 it took 19 min 42 s on 8 cores (93 min of CPU time); both planted
+faults of the riecomp configuration took 571 s of it, since each reruns
+its bench at every corner.
 
 The measurements (riecomp/measure.py) are product code. Their tests use an
 analytic second-order step, a three-pole step, a step with no overshoot, a
