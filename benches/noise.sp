@@ -39,6 +39,12 @@ foreach code 0 1 2 3 4 5 6 7
   if onoise_total > $worst
     set worst = $&onoise_total
   end
+
+  * output density for the datasheet, from the spectrum plot before the totals
+  setplot previous
+  wrdata noise{$code}.txt onoise_spectrum
+  setplot next
+
   noise v(holdp,holdn) vsp dec 20 1k 10meg
   echo "code $code at the capacitors onoise_total $&onoise_total"
   if onoise_total > $worst_hold
