@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench crossings layout layout-plot clean
+.PHONY: step test pytest signoff bench crossings layout layout-plot datasheet clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -65,6 +65,17 @@ signoff:
 
 crossings:
 	crossings/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and table, from the run folders of a signoff run
+# ----------------------------------------------------------------------------
+# e.g. make datasheet RUNS=/tmp/clone/build/signoff/riecomp/spec RUN="..."
+
+RUNS ?= build/signoff/riecomp/spec
+RUN  ?= signoff run signoff/riecomp.toml
+datasheet: layout-plot
+	$(PYTHON) benches/plots.py --runs $(RUNS)
+	$(PYTHON) benches/characteristics.py --values $(RUNS)/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build spec
