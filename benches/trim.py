@@ -109,21 +109,39 @@ def simulate(folder, name, text, outputs):
 # Sweep and check
 # ----------------------------------------------------------------------------
 
+def tester_header():
+    return header(os.environ["SIGNOFF_TRIM_TEMP"], os.environ["SIGNOFF_TRIM_VDD"])
+
+
+def sweep(folder, head):
+    """Q of every code from the 50 mV step under head, and the step records.
+
+    The records hold v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn) at the
+    simulator's own time points, with the step at STEP_START.
+    """
+    small = {"vin_start": -TEST_STEP / 2, "vin_end": TEST_STEP / 2}
+    records = [folder / f"sweep{code}.txt" for code in CODES]
+    text = deck("step.sp", "riecomp trim sweep", head, small, SWEEP_CONTROL)
+    simulate(folder, "sweep", text, [record.name for record in records])
+
+    q_by_code = []
+    for record in records:
+        *_, rise = step.figures(record, STEP_START)
+        q_by_code.append(measure.q_from_overshoot(rise))
+    return q_by_code, records
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    tester_head = header(os.environ["SIGNOFF_TRIM_TEMP"], os.environ["SIGNOFF_TRIM_VDD"])
+    tester_head = tester_header()
     point_head = header()
     small = {"vin_start": -TEST_STEP / 2, "vin_end": TEST_STEP / 2}
     large = {"vin_start": -MAIN_STEP / 2, "vin_end": MAIN_STEP / 2}
 
     # Q of every code at the tester's conditions
-    text = deck("step.sp", "riecomp trim sweep", tester_head, small, SWEEP_CONTROL)
-    simulate(folder, "sweep", text, [f"sweep{code}.txt" for code in CODES])
-    q_by_code = []
+    q_by_code, _ = sweep(folder, tester_head)
     for code in CODES:
-        *_, rise = step.figures(folder / f"sweep{code}.txt", STEP_START)
-        q_by_code.append(measure.q_from_overshoot(rise))
-        print(f"q_code{code} = {q_by_code[-1]:.4f}")
+        print(f"q_code{code} = {q_by_code[code]:.4f}")
     code, q = measure.smallest_code(q_by_code, Q_MAX)
 
     # the chosen code at the point's own temperature and supply

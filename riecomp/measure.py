@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# measure.py : step, settling, loop-gain and distortion measurements
+# measure.py : step, loop-gain, distortion and tester measurements
 # ----------------------------------------------------------------------------
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,8 @@ FINAL_FRACTION       = 0.02     # tail of the record that gives the final level
 OVERSHOOT_FLOOR      = 2e-5     # smallest overshoot read as a resolvable Q
 PHASE_START_LIMIT    = 135.0    # deg, largest low-frequency loop-gain phase
 THD_POINTS_PER_CYCLE = 64
+NOISE_POINTS_PER_TURN = 20       # frequency points per cosine period at the longest lag
+NOISE_GRID_LIMIT      = 4_000_000
 
 _FOREIGN_CHARACTER = re.compile(r"[^0-9eE+\-.\s]")
 
@@ -406,6 +409,257 @@ def worst(values, sense):
     else:
         raise MeasureError(f'sense must be "min" or "max", not {sense!r}')
     return index, float(values[index])
+
+
+# ----------------------------------------------------------------------------
+# Tester readings
+# ----------------------------------------------------------------------------
+
+def sample(time, value, interval, anchor):
+    """Samples of a record on the tester's grid, as (sample_time, samples).
+
+    The grid holds every anchor + k * interval (k an integer) that lies
+    inside the record, and each sample is interpolated linearly between the
+    record's points. At least three samples must fall inside.
+    """
+    time, value = _record(time, value, 2)
+    interval = _scalar(interval, "interval")
+    anchor = _scalar(anchor, "anchor")
+    if interval <= 0:
+        raise MeasureError(f"interval must be positive, not {interval:g}")
+
+    # The tolerance keeps a grid point that rounding puts just outside
+    first = math.ceil((time[0] - anchor) / interval - 1e-9)
+    last = math.floor((time[-1] - anchor) / interval + 1e-9)
+    if last - first + 1 < 3:
+        raise MeasureError(
+            f"the record {time[0]:g} to {time[-1]:g} holds fewer than 3 samples"
+            f" {interval:g} apart")
+    grid = np.clip(anchor + interval * np.arange(first, last + 1), time[0], time[-1])
+    return grid, np.interp(grid, time, value)
+
+
+def peak_fit(samples, sign=1):
+    """Position and value of the peak of evenly spaced samples.
+
+    The peak is the vertex of the parabola through the largest sample (the
+    smallest for sign = -1) and its two neighbours, and its position is
+    counted in sample intervals from the first sample. A largest sample at
+    either end has only one neighbour and is returned as it stands.
+    """
+    samples = _array(samples, "samples", 3)
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise MeasureError(f"sign must be 1 or -1, not {sign!r}")
+
+    oriented = sign * samples
+    index = int(np.argmax(oriented))
+    if index in (0, samples.size - 1):
+        return float(index), float(samples[index])
+
+    before, centre, after = oriented[index - 1:index + 2]
+    curvature = before - 2.0 * centre + after
+    if curvature == 0:
+        return float(index), float(samples[index])
+    offset = 0.5 * (before - after) / curvature
+    peak = centre - 0.125 * (before - after) ** 2 / curvature
+    return float(index + offset), float(sign * peak)
+
+
+def sampled_overshoot(time, samples, start, final_from, initial=None):
+    """Overshoot of a sampled step as a fraction of the step.
+
+    The peak comes from peak_fit over the samples after start. initial
+    defaults to the last sample at or before start, and the final level is
+    the mean of the samples from final_from on. A step whose fitted peak does
+    not pass the final level gives 0.0.
+    """
+    time, samples = _record(time, samples, 3, value_name="samples")
+    start = _scalar(start, "start")
+    final_from = _scalar(final_from, "final_from")
+    if not time[0] <= start < final_from <= time[-1]:
+        raise MeasureError(
+            f"start {start:g} and final_from {final_from:g} must lie in that order"
+            f" inside the samples {time[0]:g} to {time[-1]:g}")
+
+    tail = samples[time >= final_from]
+    if tail.size < 2:
+        raise MeasureError(f"fewer than 2 samples from {final_from:g} give the final level")
+    final = float(tail.mean())
+    if initial is None:
+        initial = float(samples[time <= start][-1])
+    else:
+        initial = _scalar(initial, "initial")
+    step = final - initial
+    if step == 0 or abs(step) <= 1e-12 * max(abs(initial), abs(final)):
+        raise MeasureError(f"step size is zero (initial {initial:g}, final {final:g})")
+
+    after = samples[time > start]
+    if after.size < 3:
+        raise MeasureError(f"fewer than 3 samples follow the step at {start:g}")
+    sign = 1 if step > 0 else -1
+    _, peak = peak_fit(after, sign)
+    return max(sign * (peak - final), 0.0) / abs(step)
+
+
+def noise_covariance(frequency, spectrum, interval, count):
+    """Covariance matrix of count samples, interval apart, of stationary noise.
+
+    spectrum is the one-sided amplitude density in V/sqrt(Hz) at frequency,
+    as .noise writes it. The covariance at lag tau is the integral of
+    spectrum^2 cos(2 pi f tau), with the power density interpolated log-log
+    between the given points and integrated by the trapezoid rule on a grid
+    fine enough for the longest lag. Noise outside the given band is left
+    out, and the matrix includes what aliases onto the sample grid.
+    """
+    frequency, spectrum = _record(frequency, spectrum, 2, "frequency", "spectrum")
+    interval = _scalar(interval, "interval")
+    count = _count(count, "count", 1)
+    if frequency[0] <= 0:
+        raise MeasureError(f"frequency must be positive, not {frequency[0]:g}")
+    if np.any(spectrum <= 0):
+        raise MeasureError("spectrum must be positive at every frequency")
+    if interval <= 0:
+        raise MeasureError(f"interval must be positive, not {interval:g}")
+
+    # Integration grid: log-spaced where the longest lag turns slowly
+    longest = max(count - 1, 1) * interval
+    spacing = 1.0 / (NOISE_POINTS_PER_TURN * longest)
+    linear = np.arange(max(frequency[0], spacing), frequency[-1], spacing)
+    if linear.size > NOISE_GRID_LIMIT:
+        raise MeasureError(
+            f"the band up to {frequency[-1]:g} Hz needs {linear.size} points at lag"
+            f" {longest:g} s, more than {NOISE_GRID_LIMIT}")
+    logarithmic = np.geomspace(frequency[0], frequency[-1], 2000)
+    grid = np.unique(np.concatenate((logarithmic, linear, [frequency[-1]])))
+
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), 2.0 * np.log(spectrum)))
+    weights = np.zeros_like(grid)
+    widths = np.diff(grid)
+    weights[:-1] += 0.5 * widths
+    weights[1:] += 0.5 * widths
+    weights *= power
+
+    lags = np.array([np.sum(weights * np.cos(2.0 * math.pi * grid * lag * interval))
+                     for lag in range(count)])
+    index = np.arange(count)
+    return lags[np.abs(index[:, None] - index[None, :])]
+
+
+def noise_records(covariance, repeats, generator):
+    """repeats rows of zero-mean Gaussian noise with this covariance matrix,
+    drawn from a numpy Generator."""
+    try:
+        covariance = np.asarray(covariance, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("covariance is not numeric") from None
+    if covariance.ndim != 2 or covariance.shape[0] != covariance.shape[1] or covariance.size == 0:
+        raise MeasureError(f"covariance must be a square matrix, not shape {covariance.shape}")
+    if not np.all(np.isfinite(covariance)):
+        raise MeasureError("covariance contains NaN or inf")
+    if not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0):
+        raise MeasureError("covariance is not symmetric")
+    repeats = _count(repeats, "repeats", 1)
+    if not isinstance(generator, np.random.Generator):
+        raise MeasureError("generator must be a numpy Generator with a fixed seed")
+
+    # Band-limited noise gives a nearly singular matrix, so its square root
+    # comes from the eigenvalues, and rounding below zero is cut off.
+    values, vectors = np.linalg.eigh(covariance)
+    if values[0] < -1e-9 * max(values[-1], 0.0):
+        raise MeasureError(f"covariance is not positive semidefinite ({values[0]:g})")
+    root = vectors * np.sqrt(np.clip(values, 0.0, None))
+    return generator.standard_normal((repeats, covariance.shape[0])) @ root.T
+
+
+def _records(records, name="records"):
+    try:
+        records = np.asarray(records, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} are not numeric") from None
+    if records.ndim != 2 or records.shape[1] == 0:
+        raise MeasureError(f"{name} must be rows of samples, not shape {records.shape}")
+    if not np.all(np.isfinite(records)):
+        raise MeasureError(f"{name} contain NaN or inf")
+    return records
+
+
+def jackknife_error(records, reading):
+    """Standard error of reading(mean of the records), by the delete-one
+    jackknife over the records (one a row)."""
+    records = _records(records)
+    count = records.shape[0]
+    if count < 2:
+        raise MeasureError(f"the jackknife needs at least 2 records, not {count}")
+
+    total = records.sum(axis=0)
+    values = np.array([_scalar(reading((total - row) / (count - 1)), "reading")
+                       for row in records])
+    return float(math.sqrt((count - 1) / count * np.sum((values - values.mean()) ** 2)))
+
+
+def repeats_for_margin(sigma, margin, bound, sigmas=3.0):
+    """Repeats whose mean resolves margin at sigmas standard errors, when one
+    reading has standard deviation sigma, and never more than bound."""
+    sigma = _scalar(sigma, "sigma")
+    margin = _scalar(margin, "margin")
+    bound = _count(bound, "bound", 1)
+    sigmas = _scalar(sigmas, "sigmas")
+    if sigma < 0 or margin < 0 or sigmas <= 0:
+        raise MeasureError(
+            f"sigma and margin must not be negative and sigmas must be positive"
+            f" (sigma {sigma:g}, margin {margin:g}, sigmas {sigmas:g})")
+    if margin == 0:
+        return bound
+    return min(max(math.ceil((sigmas * sigma / margin) ** 2), 1), bound)
+
+
+@dataclass(frozen=True)
+class Decision:
+    """Outcome of one averaged comparison with a threshold."""
+    reading: float       # reading of the mean record
+    error: float         # its standard error
+    margin: float        # |reading - threshold|
+    repeats: int
+    below: bool          # reading at or below the threshold
+    resolved: bool       # margin at least sigmas standard errors
+
+
+def averaged_decision(draw, reading, threshold, pilot, bound, sigmas=3.0):
+    """Compares reading(mean of repeated records) with threshold.
+
+    draw(count) returns count new records as rows. After pilot records the
+    standard error comes from the jackknife, and the repeats grow to the count
+    that resolves the margin at sigmas standard errors, by at least half each
+    time, and never beyond bound. A decision that bound leaves unresolved is
+    returned with resolved False.
+    """
+    threshold = _scalar(threshold, "threshold")
+    pilot = _count(pilot, "pilot", 2)
+    bound = _count(bound, "bound", pilot)
+
+    def more(count):
+        rows = _records(draw(count), "drawn records")
+        if rows.shape[0] != count:
+            raise MeasureError(f"draw returned {rows.shape[0]} records, {count} were asked for")
+        return rows
+
+    records = more(pilot)
+    while True:
+        count = records.shape[0]
+        value = _scalar(reading(records.mean(axis=0)), "reading")
+        error = jackknife_error(records, reading)
+        margin = abs(value - threshold)
+        needed = repeats_for_margin(error * math.sqrt(count), margin, bound, sigmas)
+        if needed <= count or count >= bound:
+            break
+        target = min(max(needed, math.ceil(1.5 * count)), bound)
+        fresh = more(target - count)
+        if fresh.shape[1] != records.shape[1]:
+            raise MeasureError(
+                f"drawn records have {fresh.shape[1]} samples, the first had {records.shape[1]}")
+        records = np.vstack((records, fresh))
+
+    return Decision(value, error, margin, count, value <= threshold, margin >= sigmas * error)
 
 
 # ----------------------------------------------------------------------------
