@@ -628,9 +628,9 @@ def averaged_decision(draw, reading, threshold, pilot, bound, sigmas=3.0):
     """Compares reading(mean of repeated records) with threshold.
 
     draw(count) returns count new records as rows. After pilot records the
-    standard error comes from the jackknife, and the repeats grow to the count
-    that resolves the margin at sigmas standard errors, by at least half each
-    time, and never beyond bound. A decision that bound leaves unresolved is
+    standard error comes from the jackknife, and the repeats grow towards the
+    count that resolves the margin at sigmas standard errors, at most doubling
+    at each look, and never beyond bound. A decision that bound leaves unresolved is
     returned with resolved False.
     """
     threshold = _scalar(threshold, "threshold")
@@ -652,7 +652,7 @@ def averaged_decision(draw, reading, threshold, pilot, bound, sigmas=3.0):
         needed = repeats_for_margin(error * math.sqrt(count), margin, bound, sigmas)
         if needed <= count or count >= bound:
             break
-        target = min(max(needed, math.ceil(1.5 * count)), bound)
+        target = min(needed, 2 * count, bound)
         fresh = more(target - count)
         if fresh.shape[1] != records.shape[1]:
             raise MeasureError(

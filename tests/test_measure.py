@@ -842,3 +842,385 @@ def test_charge_of_known_pulse():
         measure.charge(time, current, 15e-9, 25e-9)
     with pytest.raises(measure.MeasureError):
         measure.charge(time, current, 10e-9, 4e-9)
+
+
+# ----------------------------------------------------------------------------
+# Tester readings
+# ----------------------------------------------------------------------------
+
+TESTER_INTERVAL = 10e-9
+TESTER_START    = 50e-9
+TESTER_FINAL    = 300e-9
+TESTER_STEP     = 0.1       # V at the sampling capacitors
+TESTER_PEAK     = 47e-9     # s after the step
+READING_NOISE   = 250e-6    # V rms, flat to 50 MHz, so white on the grid
+
+
+def analytic_step(q, end=400e-9, points=40001):
+    """Analytic 100 mV step of pole Q q, peaking TESTER_PEAK after the step."""
+    zeta = 1 / (2 * q)
+    natural = math.pi / (TESTER_PEAK * math.sqrt(1 - zeta ** 2))
+    time = np.linspace(0.0, end, points)
+    unit = np.where(time > TESTER_START,
+                    second_order_unit_step(time - TESTER_START, zeta, natural), 0.0)
+    return time, 0.9 + TESTER_STEP * unit
+
+
+def sampled_reader(q, delay, seed):
+    """Sampled step, its noise covariance and its draw and reading functions."""
+    time, value = analytic_step(q)
+    grid, samples = measure.sample(time, value, TESTER_INTERVAL, TESTER_START + delay)
+    kept = grid >= TESTER_START + delay - TESTER_INTERVAL
+    grid, samples = grid[kept], samples[kept]
+
+    frequency = np.geomspace(1e3, 50e6, 200)
+    spectrum = np.full_like(frequency, READING_NOISE / math.sqrt(50e6))
+    covariance = measure.noise_covariance(frequency, spectrum, TESTER_INTERVAL, grid.size)
+    generator = np.random.default_rng(seed)
+
+    def draw(count):
+        return samples + measure.noise_records(covariance, count, generator)
+
+    def reading(record):
+        return measure.sampled_overshoot(grid, record, TESTER_START, TESTER_FINAL)
+
+    return grid, samples, draw, reading
+
+
+def test_sample_on_the_grid():
+    time = uneven_grid(0.0, 400e-9, 0.05e-9, seed=11)
+    value = 0.2 + 1e6 * time
+    grid, samples = measure.sample(time, value, 10e-9, 52.5e-9)
+    assert grid.size == 40
+    assert grid[0] == pytest.approx(2.5e-9)
+    assert np.allclose(np.diff(grid), 10e-9, rtol=1e-9, atol=0)
+    assert np.any(np.isclose(grid, 52.5e-9, rtol=0, atol=1e-15))
+    assert np.allclose(samples, 0.2 + 1e6 * grid, rtol=1e-12, atol=1e-12)
+
+
+def test_sample_rejects():
+    time = np.linspace(0.0, 100e-9, 101)
+    value = np.sin(time * 1e8)
+    for interval in (0.0, -10e-9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.sample(time, value, interval, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sample(time, value, 60e-9, 0.0)
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sample(time, broken, 10e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sample(time[::-1], value, 10e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sample(time, value[:-1], 10e-9, 0.0)
+
+
+@pytest.mark.parametrize("vertex", [3.0, 3.3, 2.6])
+def test_peak_fit_of_a_parabola(vertex):
+    position = np.arange(7.0)
+    samples = 1.2 - 0.05 * (position - vertex) ** 2
+    assert measure.peak_fit(samples) == pytest.approx((vertex, 1.2))
+    assert measure.peak_fit(-samples, sign=-1) == pytest.approx((vertex, -1.2))
+
+
+def test_peak_fit_at_an_end():
+    assert measure.peak_fit([3.0, 2.0, 1.0]) == (0.0, 3.0)
+    assert measure.peak_fit([1.0, 2.0, 3.0]) == (2.0, 3.0)
+    assert measure.peak_fit([1.0, 2.0, 3.0], sign=-1) == (0.0, 1.0)
+    assert measure.peak_fit([1.0, 1.0, 1.0, 1.0]) == (0.0, 1.0)
+
+
+def test_peak_fit_rejects():
+    for sign in (0, 2, True, "up", None):
+        with pytest.raises(measure.MeasureError):
+            measure.peak_fit([1.0, 2.0, 1.0], sign=sign)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fit([1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fit([1.0, float("nan"), 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fit([[1.0, 2.0, 1.0]])
+
+
+@pytest.mark.parametrize("size", [TESTER_STEP, -TESTER_STEP])
+def test_sampled_overshoot_on_a_fine_grid(size):
+    time, value = analytic_step(0.7)
+    value = 0.9 + (value - 0.9) * size / TESTER_STEP
+    grid, samples = measure.sample(time, value, 1e-9, TESTER_START)
+    kept = grid >= TESTER_START - 1e-9
+    fraction = measure.sampled_overshoot(grid[kept], samples[kept], TESTER_START, TESTER_FINAL)
+    assert fraction == pytest.approx(measure.overshoot_from_q(0.7), rel=2e-3)
+
+
+def test_sampled_overshoot_of_an_overdamped_step():
+    time = np.linspace(0.0, 400e-9, 41)
+    samples = np.where(time > TESTER_START, 1.0 - 0.1 * np.exp(-(time - TESTER_START) / 20e-9), 0.9)
+    assert measure.sampled_overshoot(time, samples, TESTER_START, TESTER_FINAL) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_sampled_overshoot_rejects():
+    time, value = analytic_step(0.7)
+    grid, samples = measure.sample(time, value, TESTER_INTERVAL, TESTER_START)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, samples, TESTER_FINAL, TESTER_START)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, samples, TESTER_START, grid[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, samples, TESTER_START, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, np.full_like(samples, 0.9), TESTER_START, TESTER_FINAL)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL, initial="low")
+    broken = samples.copy()
+    broken[9] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid, broken, TESTER_START, TESTER_FINAL)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_overshoot(grid[:-1], samples, TESTER_START, TESTER_FINAL)
+
+
+# The Q = 0.606 step overshoots by 1.02 mV against 0.88 mV at Q = 0.6. Its
+# fitted peak reads lowest, 35 uV above the threshold, with the grid 2.6 ns
+# after the step, where the largest bare sample reads below it.
+@pytest.mark.parametrize("delay", [0.0, 2.6e-9, 5e-9, 7.5e-9])
+def test_q_0606_sampled_with_noise_reads_above_06(delay):
+    _, _, draw, reading = sampled_reader(0.606, delay, seed=17)
+    threshold = measure.overshoot_from_q(0.6)
+    decision = measure.averaged_decision(draw, reading, threshold, 32, 1024)
+    assert not decision.below
+    assert decision.resolved
+    assert measure.q_from_overshoot(decision.reading) > 0.6
+
+
+@pytest.mark.parametrize("delay", [0.0, 2.6e-9, 5e-9, 7.5e-9])
+def test_q_056_sampled_with_noise_reads_below_06(delay):
+    _, _, draw, reading = sampled_reader(0.56, delay, seed=19)
+    threshold = measure.overshoot_from_q(0.6)
+    decision = measure.averaged_decision(draw, reading, threshold, 32, 1024)
+    assert decision.below
+    assert decision.resolved
+    assert measure.q_from_overshoot(decision.reading) < 0.6
+
+
+def test_bare_sample_maximum_under_reads_q_0606():
+    grid, samples, _, _ = sampled_reader(0.606, 2.8e-9, seed=0)
+    final = samples[grid >= TESTER_FINAL].mean()
+    bare = (samples[grid > TESTER_START].max() - final) / TESTER_STEP
+    assert measure.q_from_overshoot(bare) <= 0.6
+    fitted = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL)
+    assert measure.q_from_overshoot(fitted) > 0.6
+
+
+# ----------------------------------------------------------------------------
+# Noise on the sample grid
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band, expected_lag", [
+    (50e6, 0.0),
+    (25e6, 1 / (2 * math.pi * 10e-9)),
+])
+def test_noise_covariance_of_a_flat_band(band, expected_lag):
+    density = 20e-9
+    frequency = np.geomspace(1e3, band, 300)
+    spectrum = np.full_like(frequency, density)
+    covariance = measure.noise_covariance(frequency, spectrum, 10e-9, 30)
+    assert covariance.shape == (30, 30)
+    assert covariance[0, 0] == pytest.approx(density ** 2 * (band - 1e3), rel=1e-3)
+    assert covariance[5, 6] == pytest.approx(density ** 2 * expected_lag, abs=2e-3 * covariance[0, 0])
+    assert np.allclose(covariance, covariance.T)
+
+    doubled = measure.noise_covariance(frequency, 2 * spectrum, 10e-9, 30)
+    assert np.allclose(doubled, 4 * covariance)
+
+
+def test_noise_covariance_of_a_single_pole():
+    # Integrated to 1000 times the pole, the variance is close to pi/2 S0^2 fp
+    density, pole = 30e-9, 20e6
+    frequency = np.geomspace(1e3, 1000 * pole, 400)
+    spectrum = density / np.sqrt(1 + (frequency / pole) ** 2)
+    covariance = measure.noise_covariance(frequency, spectrum, 10e-9, 4)
+    expected = density ** 2 * pole * (math.atan(1000) - math.atan(1e3 / pole))
+    assert covariance[0, 0] == pytest.approx(expected, rel=2e-3)
+    # exp(-2 pi fp tau) correlation of a one-pole process
+    assert covariance[0, 1] / covariance[0, 0] == pytest.approx(
+        math.exp(-2 * math.pi * pole * 10e-9), abs=0.01)
+
+
+def test_noise_covariance_rejects():
+    frequency = np.geomspace(1e3, 1e8, 50)
+    spectrum = np.full_like(frequency, 1e-8)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency, -spectrum, 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency, np.zeros_like(spectrum), 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency - 1e3, spectrum, 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency[::-1], spectrum, 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency, spectrum[:-1], 10e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency, spectrum, 0.0, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(frequency, spectrum, 10e-9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_covariance(np.geomspace(1e3, 1e12, 50), spectrum, 10e-9, 1000)
+
+
+def test_noise_records_follow_the_covariance():
+    covariance = np.array([[4.0, 1.0, 0.0], [1.0, 2.0, -0.5], [0.0, -0.5, 1.0]]) * 1e-8
+    records = measure.noise_records(covariance, 40000, np.random.default_rng(23))
+    assert records.shape == (40000, 3)
+    assert np.allclose(np.cov(records, rowvar=False), covariance, rtol=0, atol=0.03 * 4e-8)
+    assert np.abs(records.mean(axis=0)).max() < 4 * math.sqrt(4e-8 / 40000)
+
+
+def test_noise_records_rejects():
+    generator = np.random.default_rng(1)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records(np.ones((2, 3)), 5, generator)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records([[1.0, 0.5], [0.0, 1.0]], 5, generator)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records([[1.0, 2.0], [2.0, 1.0]], 5, generator)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records([[1.0, float("nan")], [float("nan"), 1.0]], 5, generator)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records(np.eye(2), 0, generator)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_records(np.eye(2), 5, 1)
+
+
+# ----------------------------------------------------------------------------
+# Averaging decision
+# ----------------------------------------------------------------------------
+
+def test_jackknife_of_a_mean_is_its_standard_error():
+    records = np.random.default_rng(29).normal(0.0, 1.0, (50, 8))
+    expected = records.mean(axis=1).std(ddof=1) / math.sqrt(50)
+    assert measure.jackknife_error(records, np.mean) == pytest.approx(expected, rel=1e-9)
+    assert measure.jackknife_error(3 * records, np.mean) == pytest.approx(3 * expected, rel=1e-9)
+
+
+def test_jackknife_rejects():
+    records = np.ones((5, 4))
+    with pytest.raises(measure.MeasureError):
+        measure.jackknife_error(records[:1], np.mean)
+    with pytest.raises(measure.MeasureError):
+        measure.jackknife_error(np.ones(4), np.mean)
+    broken = records.copy()
+    broken[2, 1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.jackknife_error(broken, np.mean)
+    with pytest.raises(measure.MeasureError):
+        measure.jackknife_error(records, lambda record: float("nan"))
+
+
+@pytest.mark.parametrize("sigma, margin, bound, expected", [
+    (0.3, 0.14, 1024, 42),
+    (0.3, 0.07, 1024, 166),
+    (0.3, 0.07, 100, 100),
+    (0.3, 3.0, 1024, 1),
+    (0.3, 0.0, 64, 64),
+    (0.0, 0.1, 64, 1),
+])
+def test_repeats_for_margin(sigma, margin, bound, expected):
+    assert measure.repeats_for_margin(sigma, margin, bound) == expected
+
+
+def test_repeats_for_margin_orders():
+    small, large = 0.05, 0.2
+    assert measure.repeats_for_margin(0.3, small, 10000) > measure.repeats_for_margin(0.3, large, 10000)
+    assert measure.repeats_for_margin(0.3, large, 10000) < measure.repeats_for_margin(0.3, small, 10000)
+    assert measure.repeats_for_margin(0.3, 0.1, 10000, sigmas=6) == 4 * measure.repeats_for_margin(0.3, 0.1, 10000)
+
+
+@pytest.mark.parametrize("sigma, margin, bound, sigmas", [
+    (-0.1, 0.1, 10, 3), (0.1, -0.1, 10, 3), (0.1, 0.1, 0, 3), (0.1, 0.1, 10, 0),
+    (float("nan"), 0.1, 10, 3), (0.1, 0.1, 2.5, 3),
+])
+def test_repeats_for_margin_rejects(sigma, margin, bound, sigmas):
+    with pytest.raises(measure.MeasureError):
+        measure.repeats_for_margin(sigma, margin, bound, sigmas)
+
+
+def white_reader(level, sigma, seed, width=6):
+    generator = np.random.default_rng(seed)
+    return lambda count: level + generator.normal(0.0, sigma, (count, width))
+
+
+def alternating_reader(level, spread, width=6):
+    """Rows at level + spread and level - spread in turn, so that the spread
+    of the readings is known exactly."""
+    drawn = 0
+
+    def draw(count):
+        nonlocal drawn
+        signs = (-1.0) ** np.arange(drawn, drawn + count)
+        drawn += count
+        return level + spread * signs[:, None] * np.ones((count, width))
+    return draw
+
+
+@pytest.mark.parametrize("level, below", [(0.9, True), (1.1, False)])
+def test_averaged_decision_repeats_follow_the_margin(level, below):
+    # about (3 * 0.3 / 0.1)^2 = 81 repeats, a quarter of them at twice the margin
+    decision = measure.averaged_decision(alternating_reader(level, 0.3), np.mean, 1.0, 16, 4096)
+    assert decision.below is below
+    assert decision.resolved
+    assert decision.margin == pytest.approx(0.1, abs=0.005)
+    assert 78 <= decision.repeats <= 90
+
+    wider = measure.averaged_decision(
+        alternating_reader(2 * level - 1.0, 0.3), np.mean, 1.0, 16, 4096)
+    assert wider.below is below
+    assert 19 <= wider.repeats <= 24
+
+
+@pytest.mark.parametrize("level, below", [(0.9, True), (1.1, False)])
+def test_averaged_decision_with_white_noise(level, below):
+    decision = measure.averaged_decision(white_reader(level, 1.0, 31), np.mean, 1.0, 16, 4096)
+    assert decision.below is below
+    assert decision.resolved
+    assert decision.margin >= 3 * decision.error
+    assert decision.error == pytest.approx(1 / math.sqrt(6 * decision.repeats), rel=0.25)
+
+
+def test_averaged_decision_stops_at_the_bound():
+    decision = measure.averaged_decision(white_reader(1.001, 1.0, 37), np.mean, 1.0, 16, 200)
+    assert decision.repeats == 200
+    assert not decision.resolved
+
+
+def test_averaged_decision_clear_margin_needs_only_the_pilot():
+    decision = measure.averaged_decision(white_reader(2.0, 0.01, 41), np.mean, 1.0, 16, 1024)
+    assert decision.repeats == 16
+    assert not decision.below
+
+
+def test_averaged_decision_rejects_garbled_draws():
+    def with_nan(count):
+        rows = np.ones((count, 4))
+        rows[0, 0] = np.nan
+        return rows
+
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(with_nan, np.mean, 1.0, 8, 64)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(lambda count: np.ones((count + 1, 4)), np.mean, 1.0, 8, 64)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(lambda count: np.ones(count), np.mean, 1.0, 8, 64)
+
+    widths = iter([4, 5])
+    generator = np.random.default_rng(43)
+
+    def changing(count):
+        return 1.0 + generator.normal(0.0, 1.0, (count, next(widths)))
+
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(changing, np.mean, 1.0, 8, 64)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(white_reader(1.0, 1.0, 1), np.mean, 1.0, 1, 64)
+    with pytest.raises(measure.MeasureError):
+        measure.averaged_decision(white_reader(1.0, 1.0, 1), np.mean, 1.0, 32, 16)
