@@ -18,6 +18,9 @@ sys.path.insert(0, str(HERE.parent))
 import trim
 from riecomp import measure
 
+# The grid's phase against the peak is not set by the tester, because the
+# peak moves with corner and code, so the search runs at every delay of the
+# grid in 1 ns steps and the worst agreement is kept.
 SAMPLE_INTERVAL = 10e-9     # s, the tester's sample grid
 SAMPLE_DELAYS   = tuple(1e-9 * step for step in range(10))   # s, grid after the step's start
 FINAL_FROM      = 300e-9    # s, samples from here on give the final level
@@ -31,7 +34,8 @@ NOISE_SEED      = 1
 # Noise density at the sampling capacitors
 # ----------------------------------------------------------------------------
 # The switches are held in track (track_state.sp) for the operating point,
-# so the density includes the sampling switch's own noise.
+# so the density includes the sampling switch's own noise, which reaches
+# past 1 GHz and is kept to 10 GHz.
 
 NOISE_CONTROL = """
 .control
@@ -64,10 +68,13 @@ def noise_densities(folder, head):
 # Tester readings
 # ----------------------------------------------------------------------------
 
+# The stage is linear at 50 mV, so each repeat is the sweep's noiseless
+# record of the code plus noise drawn on the sample grid.
+
 class Code:
     """Sampled noiseless step of one code, with its noise on the same grid."""
 
-    def __init__(self, record, density, delay, generator):
+    def __init__(self, record, density, delay, generator, fit):
         time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
 
         # The capacitors hold an older sample until the step, so the level
@@ -81,19 +88,20 @@ class Code:
         self.samples = samples[kept]
         self.covariance = measure.noise_covariance(*density, SAMPLE_INTERVAL, self.time.size)
         self.generator = generator
+        self.fit = fit
 
     def draw(self, count):
         return self.samples + measure.noise_records(self.covariance, count, self.generator)
 
     def reading(self, samples):
-        return measure.sampled_overshoot(self.time, samples, trim.STEP_START, FINAL_FROM)
+        return measure.sampled_overshoot(self.time, samples, trim.STEP_START, FINAL_FROM, fit=self.fit)
 
     def step_size(self):
         before = self.samples[self.time <= trim.STEP_START][-1]
         return abs(self.samples[self.time >= FINAL_FROM].mean() - before)
 
 
-def search(records, densities, delay):
+def search(records, densities, delay, fit):
     """Binary search for the smallest code that reads Q <= Q_MAX.
 
     Returns the code and the decisions taken, as (code, decision, step size).
@@ -104,7 +112,7 @@ def search(records, densities, delay):
     while low < high:
         code = (low + high) // 2
         generator = np.random.default_rng([NOISE_SEED, code, round(delay * 1e12)])
-        reader = Code(records[code], densities[code], delay, generator)
+        reader = Code(records[code], densities[code], delay, generator, fit)
         decision = measure.averaged_decision(reader.draw, reader.reading, threshold,
                                              PILOT, REPEAT_BOUND, SIGMAS)
         decisions.append((code, decision, reader.step_size()))
@@ -129,10 +137,11 @@ def main():
     sweep_code, _ = measure.smallest_code(q_by_code, trim.Q_MAX)
     densities = noise_densities(folder, head)
 
-    # every grid delay, the worst agreement kept
+    # The peak is read from the spline. The three-point parabola, which
+    # misreads the stage's narrow peak at some grid delays, is printed beside it.
     worst = None
     for delay in SAMPLE_DELAYS:
-        code, decisions = search(records, densities, delay)
+        code, decisions = search(records, densities, delay, "spline")
         closest = min(decisions, key=lambda entry: entry[1].margin)
         unresolved = sum(not decision.resolved for _, decision, _ in decisions)
         label = f"{delay * 1e9:.0f}ns"
@@ -142,6 +151,11 @@ def main():
         rank = (abs(code - sweep_code), unresolved, -closest[1].margin)
         if worst is None or rank > worst[0]:
             worst = (rank, delay, code, decisions, closest, unresolved)
+
+    errors = [abs(search(records, densities, delay, "parabola")[0] - sweep_code)
+              for delay in SAMPLE_DELAYS]
+    print(f"parabola_code_error = {max(errors)}")
+    print(f"parabola_misses = {sum(error > 0 for error in errors)}")
 
     _, delay, code, decisions, closest, unresolved = worst
     for visited, decision, _ in decisions:

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 FINAL_FRACTION       = 0.02     # tail of the record that gives the final level
@@ -15,6 +16,7 @@ PHASE_START_LIMIT    = 135.0    # deg, largest low-frequency loop-gain phase
 THD_POINTS_PER_CYCLE = 64
 NOISE_POINTS_PER_TURN = 20       # frequency points per cosine period at the longest lag
 NOISE_GRID_LIMIT      = 4_000_000
+PEAK_FITS             = ("spline", "parabola")
 
 _FOREIGN_CHARACTER = re.compile(r"[^0-9eE+\-.\s]")
 
@@ -465,14 +467,39 @@ def peak_fit(samples, sign=1):
     return float(index + offset), float(sign * peak)
 
 
-def sampled_overshoot(time, samples, start, final_from, initial=None):
+def spline_peak(samples, sign=1):
+    """Position and value of the peak of evenly spaced samples.
+
+    The peak is the largest value (the smallest for sign = -1) of the
+    not-a-knot cubic spline through all the samples, between the neighbours
+    of the largest sample. Its position is counted in sample intervals from
+    the first sample.
+    """
+    samples = _array(samples, "samples", 4)
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise MeasureError(f"sign must be 1 or -1, not {sign!r}")
+
+    oriented = sign * samples
+    index = int(np.argmax(oriented))
+    spline = CubicSpline(np.arange(samples.size, dtype=float), oriented)
+    roots = spline.derivative().roots(extrapolate=False)
+    candidates = np.concatenate(([float(index)], roots[np.abs(roots - index) <= 1]))
+    values = spline(candidates)
+    best = int(np.argmax(values))
+    return float(candidates[best]), float(sign * values[best])
+
+
+def sampled_overshoot(time, samples, start, final_from, initial=None, fit="spline"):
     """Overshoot of a sampled step as a fraction of the step.
 
-    The peak comes from peak_fit over the samples after start. initial
-    defaults to the last sample at or before start, and the final level is
-    the mean of the samples from final_from on. A step whose fitted peak does
-    not pass the final level gives 0.0.
+    The peak comes from spline_peak over the samples after start, or from
+    peak_fit with fit = "parabola". initial defaults to the last sample at
+    or before start, and the final level is the mean of the samples from
+    final_from on. A step whose fitted peak does not pass the final level
+    gives 0.0.
     """
+    if fit not in PEAK_FITS:
+        raise MeasureError(f"fit must be one of {PEAK_FITS}, not {fit!r}")
     time, samples = _record(time, samples, 3, value_name="samples")
     start = _scalar(start, "start")
     final_from = _scalar(final_from, "final_from")
@@ -494,10 +521,10 @@ def sampled_overshoot(time, samples, start, final_from, initial=None):
         raise MeasureError(f"step size is zero (initial {initial:g}, final {final:g})")
 
     after = samples[time > start]
-    if after.size < 3:
-        raise MeasureError(f"fewer than 3 samples follow the step at {start:g}")
+    if after.size < 4:
+        raise MeasureError(f"fewer than 4 samples follow the step at {start:g}")
     sign = 1 if step > 0 else -1
-    _, peak = peak_fit(after, sign)
+    _, peak = (spline_peak if fit == "spline" else peak_fit)(after, sign)
     return max(sign * (peak - final), 0.0) / abs(step)
 
 

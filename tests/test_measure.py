@@ -852,23 +852,26 @@ TESTER_INTERVAL = 10e-9
 TESTER_START    = 50e-9
 TESTER_FINAL    = 300e-9
 TESTER_STEP     = 0.1       # V at the sampling capacitors
-TESTER_PEAK     = 47e-9     # s after the step
 READING_NOISE   = 250e-6    # V rms, flat to 50 MHz, so white on the grid
 
+# Peak times after the step: the design review's figure, and the stage's at tt
+REVIEW_PEAK = 47e-9
+STAGE_PEAK  = 39e-9
 
-def analytic_step(q, end=400e-9, points=40001):
-    """Analytic 100 mV step of pole Q q, peaking TESTER_PEAK after the step."""
+
+def analytic_step(q, peak=REVIEW_PEAK, end=400e-9, points=40001):
+    """Analytic 100 mV step of pole Q q that peaks at peak after the step."""
     zeta = 1 / (2 * q)
-    natural = math.pi / (TESTER_PEAK * math.sqrt(1 - zeta ** 2))
+    natural = math.pi / (peak * math.sqrt(1 - zeta ** 2))
     time = np.linspace(0.0, end, points)
     unit = np.where(time > TESTER_START,
                     second_order_unit_step(time - TESTER_START, zeta, natural), 0.0)
     return time, 0.9 + TESTER_STEP * unit
 
 
-def sampled_reader(q, delay, seed):
-    """Sampled step, its noise covariance and its draw and reading functions."""
-    time, value = analytic_step(q)
+def sampled_reader(q, delay, seed, peak=REVIEW_PEAK, fit="spline"):
+    """Sampled step, with draw and reading functions that add the noise."""
+    time, value = analytic_step(q, peak)
     grid, samples = measure.sample(time, value, TESTER_INTERVAL, TESTER_START + delay)
     kept = grid >= TESTER_START + delay - TESTER_INTERVAL
     grid, samples = grid[kept], samples[kept]
@@ -882,7 +885,7 @@ def sampled_reader(q, delay, seed):
         return samples + measure.noise_records(covariance, count, generator)
 
     def reading(record):
-        return measure.sampled_overshoot(grid, record, TESTER_START, TESTER_FINAL)
+        return measure.sampled_overshoot(grid, record, TESTER_START, TESTER_FINAL, fit=fit)
 
     return grid, samples, draw, reading
 
@@ -949,8 +952,10 @@ def test_sampled_overshoot_on_a_fine_grid(size):
     value = 0.9 + (value - 0.9) * size / TESTER_STEP
     grid, samples = measure.sample(time, value, 1e-9, TESTER_START)
     kept = grid >= TESTER_START - 1e-9
-    fraction = measure.sampled_overshoot(grid[kept], samples[kept], TESTER_START, TESTER_FINAL)
-    assert fraction == pytest.approx(measure.overshoot_from_q(0.7), rel=2e-3)
+    for fit in measure.PEAK_FITS:
+        fraction = measure.sampled_overshoot(
+            grid[kept], samples[kept], TESTER_START, TESTER_FINAL, fit=fit)
+        assert fraction == pytest.approx(measure.overshoot_from_q(0.7), rel=2e-3)
 
 
 def test_sampled_overshoot_of_an_overdamped_step():
@@ -980,12 +985,49 @@ def test_sampled_overshoot_rejects():
         measure.sampled_overshoot(grid[:-1], samples, TESTER_START, TESTER_FINAL)
 
 
-# The Q = 0.606 step overshoots by 1.02 mV against 0.88 mV at Q = 0.6. Its
-# fitted peak reads lowest, 35 uV above the threshold, with the grid 2.6 ns
-# after the step, where the largest bare sample reads below it.
-@pytest.mark.parametrize("delay", [0.0, 2.6e-9, 5e-9, 7.5e-9])
-def test_q_0606_sampled_with_noise_reads_above_06(delay):
-    _, _, draw, reading = sampled_reader(0.606, delay, seed=17)
+def spline_cubic(position):
+    return 0.7 - 0.04 * (position - 3.4) ** 2 - 0.01 * (position - 3.4) ** 3
+
+
+def test_spline_peak_of_a_cubic():
+    # The not-a-knot spline through samples of a cubic is the cubic itself
+    position = np.arange(8.0)
+    dense = np.linspace(2.0, 5.0, 300001)
+    peak = dense[np.argmax(spline_cubic(dense))]
+    assert measure.spline_peak(spline_cubic(position)) == pytest.approx(
+        (peak, spline_cubic(peak)), rel=1e-6)
+    assert measure.spline_peak(-spline_cubic(position), sign=-1) == pytest.approx(
+        (peak, -spline_cubic(peak)), rel=1e-6)
+
+
+def test_spline_peak_rejects():
+    for sign in (0, 2, True, None):
+        with pytest.raises(measure.MeasureError):
+            measure.spline_peak([1.0, 2.0, 1.5, 1.0], sign=sign)
+    with pytest.raises(measure.MeasureError):
+        measure.spline_peak([1.0, 2.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spline_peak([1.0, 2.0, float("inf"), 1.0])
+
+
+def test_sampled_overshoot_rejects_an_unknown_fit():
+    time, value = analytic_step(0.7)
+    grid, samples = measure.sample(time, value, TESTER_INTERVAL, TESTER_START)
+    for fit in ("cubic", None, ""):
+        with pytest.raises(measure.MeasureError):
+            measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL, fit=fit)
+
+
+# The Q = 0.606 step overshoots by 1.02 mV against 0.88 mV at Q = 0.6, and
+# the Q = 0.594 step by 0.75 mV. The delays include those at which the
+# parabola and the bare samples read lowest.
+GRID_DELAYS = [0.0, 2.6e-9, 3.9e-9, 4.7e-9, 7.5e-9]
+
+
+@pytest.mark.parametrize("peak", [REVIEW_PEAK, STAGE_PEAK])
+@pytest.mark.parametrize("delay", GRID_DELAYS)
+def test_q_0606_sampled_with_noise_reads_above_06(delay, peak):
+    _, _, draw, reading = sampled_reader(0.606, delay, seed=17, peak=peak)
     threshold = measure.overshoot_from_q(0.6)
     decision = measure.averaged_decision(draw, reading, threshold, 32, 1024)
     assert not decision.below
@@ -993,9 +1035,11 @@ def test_q_0606_sampled_with_noise_reads_above_06(delay):
     assert measure.q_from_overshoot(decision.reading) > 0.6
 
 
-@pytest.mark.parametrize("delay", [0.0, 2.6e-9, 5e-9, 7.5e-9])
-def test_q_056_sampled_with_noise_reads_below_06(delay):
-    _, _, draw, reading = sampled_reader(0.56, delay, seed=19)
+@pytest.mark.parametrize("q", [0.594, 0.56])
+@pytest.mark.parametrize("peak", [REVIEW_PEAK, STAGE_PEAK])
+@pytest.mark.parametrize("delay", GRID_DELAYS)
+def test_lower_q_sampled_with_noise_reads_below_06(delay, peak, q):
+    _, _, draw, reading = sampled_reader(q, delay, seed=19, peak=peak)
     threshold = measure.overshoot_from_q(0.6)
     decision = measure.averaged_decision(draw, reading, threshold, 32, 1024)
     assert decision.below
@@ -1010,6 +1054,22 @@ def test_bare_sample_maximum_under_reads_q_0606():
     assert measure.q_from_overshoot(bare) <= 0.6
     fitted = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL)
     assert measure.q_from_overshoot(fitted) > 0.6
+
+
+def test_parabola_misreads_a_narrow_peak():
+    # Three samples 10 ns apart span most of a peak 39 ns after the step,
+    # so the parabola reads low at one grid delay and high at another.
+    grid, samples, _, _ = sampled_reader(0.606, 4.7e-9, seed=0, peak=STAGE_PEAK)
+    parabola = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL, fit="parabola")
+    spline = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL)
+    assert measure.q_from_overshoot(parabola) <= 0.6
+    assert measure.q_from_overshoot(spline) > 0.6
+
+    grid, samples, _, _ = sampled_reader(0.594, 5.2e-9, seed=0, peak=STAGE_PEAK)
+    parabola = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL, fit="parabola")
+    spline = measure.sampled_overshoot(grid, samples, TESTER_START, TESTER_FINAL)
+    assert measure.q_from_overshoot(parabola) > 0.6
+    assert measure.q_from_overshoot(spline) <= 0.6
 
 
 # ----------------------------------------------------------------------------
