@@ -10,10 +10,10 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 
-FINAL_FRACTION       = 0.02     # tail of the record that gives the final level
-OVERSHOOT_FLOOR      = 2e-5     # smallest overshoot read as a resolvable Q
-PHASE_START_LIMIT    = 135.0    # deg, largest low-frequency loop-gain phase
-THD_POINTS_PER_CYCLE = 64
+FINAL_FRACTION        = 0.02     # tail of the record that gives the final level
+OVERSHOOT_FLOOR       = 2e-5     # smallest overshoot read as a resolvable Q
+PHASE_START_LIMIT     = 135.0    # deg, largest low-frequency loop-gain phase
+THD_POINTS_PER_CYCLE  = 64
 NOISE_POINTS_PER_TURN = 20       # frequency points per cosine period at the longest lag
 NOISE_GRID_LIMIT      = 4_000_000
 PEAK_FITS             = ("spline", "parabola")
