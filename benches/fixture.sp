@@ -19,6 +19,7 @@
 .param vsine=0         fsine=100k      vac=0
 .param ttrack=10n      tsample=1       tresume=2      tracking=0
 .param powerup=0       tramp=1n
+.param register=0
 
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 .param at_start={1-powerup}
@@ -50,12 +51,25 @@ rsn   sn    inn 200
 * Trim code
 * ----------------------------------------------------------------------------
 
-vt0   t0    0 pwl(0 {at_start*b0*vdd} {tramp} {b0*vdd})
-vt0b  t0b   0 pwl(0 {at_start*(1-b0)*vdd} {tramp} {(1-b0)*vdd})
-vt1   t1    0 pwl(0 {at_start*b1*vdd} {tramp} {b1*vdd})
-vt1b  t1b   0 pwl(0 {at_start*(1-b1)*vdd} {tramp} {(1-b1)*vdd})
-vt2   t2    0 pwl(0 {at_start*b2*vdd} {tramp} {b2*vdd})
-vt2b  t2b   0 pwl(0 {at_start*(1-b2)*vdd} {tramp} {(1-b2)*vdd})
+* A deck that writes the code through the trim register sets register = 1.
+* Each source's series resistor then rises from 1 Ohm to 1 TOhm, so the
+* register alone drives the bank. ngspice's .if can't leave the sources out,
+* because any .if stops the kit's model parameters from evaluating.
+
+.param rcode={1+register*1e12}
+
+vt0   t0s   0 pwl(0 {at_start*b0*vdd} {tramp} {b0*vdd})
+vt0b  t0bs  0 pwl(0 {at_start*(1-b0)*vdd} {tramp} {(1-b0)*vdd})
+vt1   t1s   0 pwl(0 {at_start*b1*vdd} {tramp} {b1*vdd})
+vt1b  t1bs  0 pwl(0 {at_start*(1-b1)*vdd} {tramp} {(1-b1)*vdd})
+vt2   t2s   0 pwl(0 {at_start*b2*vdd} {tramp} {b2*vdd})
+vt2b  t2bs  0 pwl(0 {at_start*(1-b2)*vdd} {tramp} {(1-b2)*vdd})
+rt0   t0s   t0   {rcode}
+rt0b  t0bs  t0b  {rcode}
+rt1   t1s   t1   {rcode}
+rt1b  t1bs  t1b  {rcode}
+rt2   t2s   t2   {rcode}
+rt2b  t2bs  t2b  {rcode}
 
 * ----------------------------------------------------------------------------
 * ADC clock and load

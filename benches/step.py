@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from riecomp import measure
 
@@ -14,15 +16,22 @@ def main():
     parser = argparse.ArgumentParser(description="Reads the step bench's record and prints its figures.")
     parser.add_argument("--start", type=float, required=True, help="time of the input step, s")
     parser.add_argument("--record", default=None, help="wrdata file (default: step.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--code-record", default=None,
+                        help="wrdata file of vdd and the trim bits (default: code.txt beside the record)")
     parser.add_argument("--plot", default=None, help="write a PNG of the step here")
     arguments = parser.parse_args()
 
     record = Path(arguments.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "step.txt")
     time, output, settle, gain, rise = figures(record, arguments.start)
 
+    code, invalid = read_code(Path(arguments.code_record or record.with_name("code.txt")), arguments.start)
+
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"gain = {gain:.5f}")
     print(f"overshoot_pct = {rise * 100:.5f}")
+    for index in invalid:
+        print(f"trim bit {index} or its complement lies outside {measure.LOGIC_MARGIN:.0%} of its rail")
+    print(f"code = {-1 if code is None else code}")
 
     if arguments.plot:
         plot(time, output, arguments.start, settle, Path(arguments.plot))
@@ -48,6 +57,20 @@ def figures(record, start):
     tail = time >= time[-1] - measure.FINAL_FRACTION * (time[-1] - time[0])
     gain = (output[tail].mean() - initial) / (source[tail].mean() - source[before][-1])
     return time, output, settle, gain, rise
+
+
+def read_code(record, start):
+    """Trim code at the bank's gate ports at the last time point before
+    the step, from a record of v(vdd) v(t0) v(t0b) v(t1) v(t1b) v(t2) v(t2b)."""
+    names = ["vdd", "t0", "t0b", "t1", "t1b", "t2", "t2b"]
+    time, vectors = measure.read_vectors(record, names)
+    before = np.flatnonzero(time < start)
+    if before.size == 0:
+        raise measure.MeasureError(f"{record}: the record starts after the step")
+    last = before[-1]
+    bits = [vectors[f"t{index}"][last] for index in range(3)]
+    complements = [vectors[f"t{index}b"][last] for index in range(3)]
+    return measure.trim_code(bits, complements, vectors["vdd"][last])
 
 
 def plot(time, output, start, settle, path):

@@ -21,7 +21,7 @@ CODES       = range(8)
 Q_MAX       = 0.6
 TEST_STEP   = 0.05    # V differential at the inputs, tester's step
 MAIN_STEP   = 0.4     # V differential at the inputs, 0.8 V at the outputs
-STEP_START  = 50e-9   # tstep of step.sp
+STEP_START  = 50e-9   # tstep of trim_step.sp
 STAGE       = HERE.parent / "spice" / "riecomp.sp"
 
 
@@ -117,7 +117,7 @@ def main():
     large = {"vin_start": -MAIN_STEP / 2, "vin_end": MAIN_STEP / 2}
 
     # Q of every code at the tester's conditions
-    text = deck("step.sp", "riecomp trim sweep", tester_head, small, SWEEP_CONTROL)
+    text = deck("trim_step.sp", "riecomp trim sweep", tester_head, small, SWEEP_CONTROL)
     simulate(folder, "sweep", text, [f"sweep{code}.txt" for code in CODES])
     q_by_code = []
     for code in CODES:
@@ -127,11 +127,11 @@ def main():
     code, q = measure.smallest_code(q_by_code, Q_MAX)
 
     # the chosen code at the point's own temperature and supply
-    text = deck("step.sp", "riecomp trim settling", point_head, {**large, "code": code})
+    text = deck("trim_step.sp", "riecomp trim settling", point_head, {**large, "code": code})
     simulate(folder, "settle", text, ["step.txt"])
     _, _, settle, _, rise = step.figures(folder / "step.txt", STEP_START)
 
-    text = deck("step.sp", "riecomp trim small step", point_head, {**small, "code": code})
+    text = deck("trim_step.sp", "riecomp trim small step", point_head, {**small, "code": code})
     simulate(folder, "settle_small", text, ["step.txt"])
     _, _, settle_small, _, _ = step.figures(folder / "step.txt", STEP_START)
 

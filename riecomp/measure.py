@@ -12,6 +12,7 @@ FINAL_FRACTION       = 0.02     # tail of the record that gives the final level
 OVERSHOOT_FLOOR      = 2e-5     # smallest overshoot read as a resolvable Q
 PHASE_START_LIMIT    = 135.0    # deg, largest low-frequency loop-gain phase
 THD_POINTS_PER_CYCLE = 64
+LOGIC_MARGIN         = 0.1      # share of the supply within which a level reads as a rail
 
 _FOREIGN_CHARACTER = re.compile(r"[^0-9eE+\-.\s]")
 
@@ -406,6 +407,38 @@ def worst(values, sense):
     else:
         raise MeasureError(f'sense must be "min" or "max", not {sense!r}')
     return index, float(values[index])
+
+
+def trim_code(bits, complements, supply, margin=LOGIC_MARGIN):
+    """Code read from the levels of the trim bits and their complements.
+
+    bits and complements are voltages, least significant bit first. A bit
+    reads as 1 when its level lies within margin * supply of the supply and
+    its complement within margin * supply of ground, and as 0 the other way
+    round. Returns (code, invalid), where invalid lists the bits that read
+    as neither and code is None when that list is not empty.
+    """
+    bits = _array(bits, "bits", 1)
+    complements = _array(complements, "complements", 1)
+    if bits.size != complements.size:
+        raise MeasureError(f"{bits.size} bits against {complements.size} complements")
+    supply = _scalar(supply, "supply")
+    margin = _scalar(margin, "margin")
+    if supply <= 0:
+        raise MeasureError(f"supply must be positive, not {supply:g}")
+    if not 0 < margin < 0.5:
+        raise MeasureError(f"margin must lie between 0 and 0.5, not {margin:g}")
+
+    high = bits >= (1 - margin) * supply
+    low = bits <= margin * supply
+    high_complement = complements >= (1 - margin) * supply
+    low_complement = complements <= margin * supply
+    one = high & low_complement
+    zero = low & high_complement
+    invalid = [int(index) for index in np.flatnonzero(~(one | zero))]
+    if invalid:
+        return None, invalid
+    return int(sum(1 << index for index in np.flatnonzero(one))), []
 
 
 # ----------------------------------------------------------------------------

@@ -274,6 +274,64 @@ def test_smallest_code_rejects(q_by_code):
         measure.smallest_code(q_by_code)
 
 
+# ----------------------------------------------------------------------------
+# Trim code read back from the bank's gates
+# ----------------------------------------------------------------------------
+
+def gate_levels(code, supply, high=1.0, low=0.0):
+    """Bit and complement levels of a code, least significant bit first."""
+    bits = [(code >> index) & 1 for index in range(3)]
+    return ([supply * (high if bit else low) for bit in bits],
+            [supply * (low if bit else high) for bit in bits])
+
+
+@pytest.mark.parametrize("code", range(8))
+@pytest.mark.parametrize("supply", [1.62, 1.98])
+def test_trim_code_at_the_rails(code, supply):
+    bits, complements = gate_levels(code, supply)
+    assert measure.trim_code(bits, complements, supply) == (code, [])
+
+
+def test_trim_code_bit_order():
+    assert measure.trim_code([1.8, 0.0, 0.0], [0.0, 1.8, 1.8], 1.8) == (1, [])
+    assert measure.trim_code([0.0, 0.0, 1.8], [1.8, 1.8, 0.0], 1.8) == (4, [])
+
+
+def test_trim_code_within_margin():
+    bits, complements = gate_levels(6, 1.8, high=0.905, low=0.095)
+    assert measure.trim_code(bits, complements, 1.8) == (6, [])
+
+
+@pytest.mark.parametrize("high, low", [(0.895, 0.0), (1.0, 0.105), (0.5, 0.5)])
+def test_trim_code_outside_margin(high, low):
+    bits, complements = gate_levels(5, 1.8, high=high, low=low)
+    code, invalid = measure.trim_code(bits, complements, 1.8)
+    assert code is None
+    assert invalid == [0, 1, 2]
+
+
+def test_trim_code_swapped_complement():
+    bits, complements = gate_levels(4, 1.8)
+    complements[2] = 1.8
+    assert measure.trim_code(bits, complements, 1.8) == (None, [2])
+    bits, complements = gate_levels(4, 1.8)
+    bits[0], complements[0] = 0.0, 0.0
+    assert measure.trim_code(bits, complements, 1.8) == (None, [0])
+
+
+@pytest.mark.parametrize("bits, complements, supply", [
+    ([1.8, 0.0], [0.0, 1.8, 1.8], 1.8),
+    ([], [], 1.8),
+    ([1.8, float("nan"), 0.0], [0.0, 1.8, 1.8], 1.8),
+    ([1.8, 0.0, 0.0], [0.0, 1.8, 1.8], 0.0),
+    ([1.8, 0.0, 0.0], [0.0, 1.8, 1.8], float("nan")),
+    (["high", "low", "low"], [0.0, 1.8, 1.8], 1.8),
+])
+def test_trim_code_rejects(bits, complements, supply):
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code(bits, complements, supply)
+
+
 @pytest.mark.parametrize("values, sense, expected", [
     ([5.0, 2.0, 9.0, 4.0], "min", (1, 2.0)),
     ([4.0, 9.0, 2.0, 5.0], "min", (2, 2.0)),
