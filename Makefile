@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench crossings layout layout-plot clean
+.PHONY: step test pytest signoff bench crossings layout layout-plot gates gates-build logic flow clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -42,10 +42,29 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ota.gds doc/plots/ota_layout.png --width 1400 --height 700
 
 # ----------------------------------------------------------------------------
+# Trim register: gate netlist, testbench, OpenROAD flow
+# ----------------------------------------------------------------------------
+# gates-build writes the netlist under build/ only, where the sign-off run
+# compares it with the committed rtl/riecomp_trim.spice.
+
+gates-build:
+	yosys -q -c rtl/gates.tcl > /dev/null
+	test -s build/gates/riecomp_trim.spice
+
+gates: gates-build
+	cp build/gates/riecomp_trim.spice rtl/riecomp_trim.spice
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh
+
+# ----------------------------------------------------------------------------
 # Tests: measurement library, then every sign-off configuration
 # ----------------------------------------------------------------------------
 
-test: pytest layout signoff
+test: pytest layout gates-build signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

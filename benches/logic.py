@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "riecomp_trim.sv", ROOT / "tests" / "logic" / "riecomp_trim_tb.sv"]
 FIGURES = ["checks", "failures", "unknown_outputs"]
+SHOWN   = 20      # failure lines repeated here; simulation.log has them all
 
 
 def run(command, folder, log):
@@ -38,9 +39,11 @@ def main():
     if values["checks"] == 0:
         sys.exit("logic.py: the testbench made no check")
 
-    for line in output.splitlines():
-        if line.startswith("FAIL"):
-            print(line.replace("=", ":"))
+    failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+    for line in failed[:SHOWN]:
+        print(line.replace("=", ":"))
+    if len(failed) > SHOWN:
+        print(f"... {len(failed) - SHOWN} more failure lines in {folder / 'simulation.log'}")
     for name in FIGURES:
         print(f"{name} = {values[name]}")
 

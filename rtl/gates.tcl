@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # gates.tcl : trim register as sky130_fd_sc_hd cells in SPICE
 # ----------------------------------------------------------------------------
-# yosys -c rtl/gates.tcl, from the project's root, writes rtl/riecomp_trim.spice
+# yosys -c rtl/gates.tcl, from the project's root, writes
+# build/gates/riecomp_trim.spice; make gates copies it beside this script.
 
 yosys -import
 
@@ -9,8 +10,8 @@ set here     [file dirname [file normalize [info script]]]
 set library  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty  $library/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set cells    $library/spice/sky130_fd_sc_hd.spice
-set output   $here/riecomp_trim.spice
 set scratch  [file normalize build/gates]
+set output   $scratch/riecomp_trim.spice
 file mkdir $scratch
 
 # synthesis and mapping at the typical corner
@@ -65,8 +66,8 @@ check -assert
 
 # netlist, under a banner that names its generator
 setattr -mod -unset top riecomp_trim
-write_spice $scratch/riecomp_trim.spice
-set written [open $scratch/riecomp_trim.spice]
+write_spice $scratch/write_spice.sp
+set written [open $scratch/write_spice.sp]
 set body [read $written]
 close $written
 set netlist [open $output w]

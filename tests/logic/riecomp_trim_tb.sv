@@ -53,7 +53,7 @@ module riecomp_trim_tb;
         if (reset_seen) unknown_outputs += unknown;
         if (unknown != 0 || trim !== 3'(expected) || trim_b !== ~3'(expected)) begin
             failures++;
-            $display("FAIL at %0t ns (%s): trim %b trim_b %b, model code %0d",
+            $display("FAIL at %0t (%s): trim %b trim_b %b, model code %0d",
                      $time, where, trim, trim_b, expected);
         end
     endtask
@@ -102,6 +102,8 @@ module riecomp_trim_tb;
 
     initial begin
         int choice;
+
+        $timeformat(-9, 1, " ns", 0);
 
         // power-up with every input unknown, then reset under a running clock
         rst_n = 1'bx;
