@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
 # slack.tcl : corner slack and violations of the routed register
 # ----------------------------------------------------------------------------
-# Parasitics are extracted twice, with the kit's maximum rules for the slow
-# corner and its minimum rules for the fast one; the SDC carries the 5 %
-# derates.
+# Parasitics come from the kit's maximum rules at the slow corner and from
+# its minimum rules at the fast one. The SDC carries the 5 % derates.
 
 set results $::env(RESULTS)
 set pdk_rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane
