@@ -21,7 +21,7 @@ CODES       = range(8)
 Q_MAX       = 0.6
 TEST_STEP   = 0.05    # V differential at the inputs, tester's step
 MAIN_STEP   = 0.4     # V differential at the inputs, 0.8 V at the outputs
-STEP_START  = 50e-9   # tstep of step.sp
+STEP_START  = 50e-9   # tstep of trim_step.sp
 STAGE       = HERE.parent / "spice" / "riecomp.sp"
 
 
@@ -121,7 +121,7 @@ def sweep(folder, head):
     """
     small = {"vin_start": -TEST_STEP / 2, "vin_end": TEST_STEP / 2}
     records = [folder / f"sweep{code}.txt" for code in CODES]
-    text = deck("step.sp", "riecomp trim sweep", head, small, SWEEP_CONTROL)
+    text = deck("trim_step.sp", "riecomp trim sweep", head, small, SWEEP_CONTROL)
     simulate(folder, "sweep", text, [record.name for record in records])
 
     q_by_code = []
@@ -145,11 +145,11 @@ def main():
     code, q = measure.smallest_code(q_by_code, Q_MAX)
 
     # the chosen code at the point's own temperature and supply
-    text = deck("step.sp", "riecomp trim settling", point_head, {**large, "code": code})
+    text = deck("trim_step.sp", "riecomp trim settling", point_head, {**large, "code": code})
     simulate(folder, "settle", text, ["step.txt"])
     _, _, settle, _, rise = step.figures(folder / "step.txt", STEP_START)
 
-    text = deck("step.sp", "riecomp trim small step", point_head, {**small, "code": code})
+    text = deck("trim_step.sp", "riecomp trim small step", point_head, {**small, "code": code})
     simulate(folder, "settle_small", text, ["step.txt"])
     _, _, settle_small, _, _ = step.figures(folder / "step.txt", STEP_START)
 

@@ -1,0 +1,175 @@
+=====================================================
+riecomp: fully differential gain-of-two ADC driver
+=====================================================
+
+1. Description
+==============
+
+riecomp drives the 2 pF sampling capacitor on each side of a SAR ADC on
+SKY130. It is a closed-loop stage with a differential gain of two, which
+settles a 0.8 V differential output step to 0.1 % within 250 ns from a
+1.62 to 1.98 V supply over -40 to 85 C, and holds its output common mode at
+vocm. The amplifier is a two-stage Miller OTA with an nfet_01v8_lvt input
+pair, cascoded pfet_01v8_lvt loads, and a pfet_01v8_lvt common-source second
+stage on each side. Resistive feedback (res_high_po, Rin = 8 kOhm,
+Rf = 16 kOhm) sets beta = 1/3. The Miller capacitor is a 3-bit bank that is
+set once on the production tester so that the closed-loop pole Q lies
+between 0.5 and 0.6 at every process corner. Common-mode feedback averages
+the outputs through two resistors and compares the average with vocm in a
+degenerated lvt pair whose mirror sets the stage-1 load current. A cascode
+bias network is fed from a 10 uA reference current.
+
+The block diagram shows one side and the shared blocks.
+
+::
+
+   inp ─ Rin ─┬─ sump ──┐                 ┌─ Rz ─ C0 + code·Cu (t2..t0) ─┐
+              └─ Rf ─ outn                │                               │
+                        ┌─────────────────┴──┐                            │
+                        │ stage 1            ├─ o1p ── stage 2 (PMOS CS) ─┴─ outp ── ADC switch ── 2 pF
+                        │ lvt pair, cascoded │
+                        │ lvt PMOS loads     ├─ o1n ── stage 2 (PMOS CS) ─┬─ outn ── ADC switch ── 2 pF
+                        └──────┬──────▲──────┘                            │
+   inn ─ Rin ─┬─ sumn ─────────┘      │ cmi = cmo          (mirror image) ┘
+              └─ Rf ─ outp            │
+                   CMFB: 2 x 140 kOhm averaging ─ degenerated lvt error pair ─ vocm
+   bias: ibias (10 uA) → diode mirrors → nbias, ncasc, pcasc
+
+The stage is inverting on each side and cross-coupled, so the gain from
+(inp - inn) to (outp - outn) is +2.
+
+2. Ports
+========
+
+The macro's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - differential input, common mode 0.9 V, 8 kOhm to the summing nodes
+   * - outp, outn
+     - output
+     - differential output, 1.6 Vpp, into the ADC switch and 2 pF per side
+   * - vocm
+     - input
+     - output common-mode reference, a gate (no DC current)
+   * - ibias
+     - input
+     - 10 uA into the pin from a reference at vdd
+   * - t0 t0b, t1 t1b, t2 t2b
+     - input
+     - trim bits and their complements, code 0 to 7, from the trim register
+
+3. Operating conditions
+=======================
+
+The characteristics in section 4 hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corners simulated
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - 1.8 V (tt), 1.62 V (ss_cold), 1.98 V (ff_hot)
+   * - Junction temperature
+     - -40 to 85 C
+     - -40, 27 and 85 C at each corner
+   * - Process
+     - tt, ss, ff with passives at their matching extremes
+     - tt, ss with high res and cap, ff with low res and cap
+   * - Input common mode
+     - 0.9 V
+     - 0.9 V
+   * - vocm
+     - 0.9 V
+     - 0.9 V
+   * - Reference current ibias
+     - 10 uA
+     - 10 uA
+   * - Source impedance
+     - 200 Ohm per side
+     - 200 Ohm, 2 ns edges
+   * - Load
+     - bootstrapped ADC switch and 2 pF per side
+     - bench's switch (benches/adc_load.sp)
+   * - Trim conditions (tester)
+     - 27 C, 1.8 V
+     - 27 C, 1.8 V at each corner's process
+
+4. Electrical characteristics
+=============================
+
+CHARACTERISTICS_RUN
+
+.. include:: characteristics.rst
+
+The 0.8 V step settles without ringing at typical and at the slowest corner
+of the step bench.
+
+.. image:: plots/step_corners.png
+
+The differential loop gain at the trimmed code is shown at every corner and
+temperature. The Nyquist plot stays clear of -1 by the phase margin that the
+Q window implies (about 70 degrees at Q = 0.56).
+
+.. image:: plots/loop_bode.png
+
+.. image:: plots/loop_nyquist.png
+
+The common-mode loop shares the Miller capacitors, so its crossover is
+highest at code 0.
+
+.. image:: plots/cm_loop.png
+
+Q falls as the code rises, and each corner trims to a code whose Q lies in
+the window.
+
+.. image:: plots/q_code.png
+
+The distortion at the worst point (ss_cold, 85 C, code 7) is mostly third
+harmonic.
+
+.. image:: plots/thd_spectrum.png
+
+The output noise density is flat to the loop's bandwidth and falls above it.
+
+.. image:: plots/noise_density.png
+
+TRIM_SECTIONS
+
+7. Layout
+=========
+
+The OTA core (stage 1, both stage-2 halves, the CMFB and both trim banks) is
+drawn by a Magic Tcl script (layout/ota.tcl and one file a sub-block) from
+the kit's device generators, with every wire an explicit rectangle of the
+script. It measures 236.8 x 82.9 um. The floorplan is mirror-symmetric about
+the vertical axis. The input pair is one row of sixteen w = 5 um fingers in
+A B B A A B B A pairs with a dummy at each end, over its tail, and the
+stage-1 loads and cascodes are interdigitated in one n-well above it. The
+stage-2 halves sit on either side, and the trim banks are mirror images at
+the outer edges, each a block of unit MIM capacitors with Rz and the gates
+beside the o1 end. The CMFB cell sits on the axis below the trim-bit and
+supply buses. Every port is a metal label in the top cell. bias and feedback
+are not drawn.
+
+.. image:: plots/ota_layout.png
+
+The core is clean in the kit's KLayout DRC deck and in Magic's full rules
+(antenna rules are not run), and matches its schematic in netgen, in the
+signoff run of the ota configuration named in section 4.
+
+MODEL_SECTION
