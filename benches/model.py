@@ -7,7 +7,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -32,9 +31,6 @@ tran 0.05n 400n
 wrdata sweep.txt v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn)
 .endc
 """
-
-_TRANSFER = re.compile(r"(?m)^transfer\s*\nsource = (\S+)\s*\noutput = (\S+)\s*$")
-
 
 # ----------------------------------------------------------------------------
 # Block simulations
@@ -82,16 +78,7 @@ def closed_stage(folder, head, code):
     """DC transfer of the closed stage and its noise density."""
     text = trim.deck("closed.sp", "riecomp model closed stage", head, {"code": code})
     trim.simulate(folder, "closed", text, ["density.txt"])
-    log = (folder / "closed.log").read_text()
-    if re.search(r"(?i)transient op", log):
-        raise measure.MeasureError("an operating point of the DC sweep needed the transient fallback")
-    pairs = _TRANSFER.findall(log)
-    if len(pairs) != TRANSFER_POINTS:
-        raise measure.MeasureError(f"closed.log holds {len(pairs)} transfer points, not {TRANSFER_POINTS}")
-    try:
-        source, output = zip(*((float(x), float(y)) for x, y in pairs))
-    except ValueError:
-        raise measure.MeasureError("closed.log holds an unparsable transfer point") from None
+    source, output = model.read_transfer(folder / "closed.log", TRANSFER_POINTS)
     freq, vectors = measure.read_vectors(folder / "density.txt", ["density"])
     return source, output, freq, vectors["density"]
 

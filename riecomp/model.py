@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import scipy.integrate
@@ -28,6 +30,7 @@ NOISE_SEED       = 1
 LOOP_FIT_FLOOR   = 0.3       # lowest |T| fitted, about 2.5 fu
 SLEW_WINDOW      = (0.3, 0.7)
 RELEASE_LIMIT    = 0.3       # V differential, bracket of the release fit
+OVERSHOOT_SCALE  = 1e-3      # fraction, overshoot residual's unit in the fit
 SOLVER_STEP      = 0.1e-9    # s, largest step of the time-domain model
 SOLVER_TOLERANCE = 1e-8
 
@@ -112,6 +115,33 @@ class Transfer:
     a1: float
     a2: float
     a3: float
+
+
+_TRANSFER = re.compile(r"(?m)^transfer[ \t]*\n[ \t]*source = (\S+)[ \t]*\n[ \t]*output = (\S+)[ \t]*$")
+
+
+def read_transfer(path, count):
+    """Source and output of each point of a DC sweep, from an ngspice log
+    that prints "transfer", then source and output on their own lines."""
+    count = measure._count(count, "count", 1)
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if re.search(r"(?i)transient op", text):
+        raise MeasureError(f"{path}: an operating point needed the transient fallback")
+    headings = len(re.findall(r"(?m)^transfer[ \t]*$", text))
+    pairs = _TRANSFER.findall(text)
+    if headings != count or len(pairs) != count:
+        raise MeasureError(f"{path} holds {len(pairs)} whole transfer points of {headings}, not {count}")
+    try:
+        points = np.array(pairs, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds an unparsable transfer point") from None
+    if not np.all(np.isfinite(points)):
+        raise MeasureError(f"{path} holds NaN or inf")
+    return points[:, 0], points[:, 1]
 
 
 def fit_transfer(source, output):
@@ -244,8 +274,8 @@ def mid_slope(time, output, start, initial, window=SLEW_WINDOW):
 
 
 def fit_slewing(loop, gain, stimulus, slope, overshoot):
-    """Slew rate from the transistors' mid-step slope, then the release
-    offset from their overshoot, then the slew rate once more."""
+    """Slew rate and release offset that give the transistors' mid-step
+    slope and overshoot."""
     slope = measure._scalar(slope, "slope")
     overshoot = measure._scalar(overshoot, "overshoot")
     if slope == 0:
@@ -254,29 +284,23 @@ def fit_slewing(loop, gain, stimulus, slope, overshoot):
         raise MeasureError(f"overshoot must not be negative, not {overshoot:g}")
     target = abs(slope)
 
-    def rate_for(release):
-        def error(logarithm):
-            trial = Slewing(math.exp(logarithm), release)
-            return abs(step_figures(loop, trial, gain, stimulus)[2]) / target - 1
-        low, high = math.log(0.5 * target), math.log(4 * target)
-        if error(low) * error(high) > 0:
-            raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
-        return math.exp(scipy.optimize.brentq(error, low, high, xtol=1e-4))
+    def errors(x):
+        trial = Slewing(target * math.exp(x[0]), x[1] * RELEASE_LIMIT)
+        _, rise, trial_slope = step_figures(loop, trial, gain, stimulus)
+        return [abs(trial_slope) / target - 1, (rise - overshoot) / OVERSHOOT_SCALE]
 
-    def release_for(rate):
-        def error(release):
-            return step_figures(loop, Slewing(rate, release), gain, stimulus)[1] - overshoot
-        low, high = -RELEASE_LIMIT, RELEASE_LIMIT
-        if error(low) * error(high) > 0:
-            raise MeasureError(
-                f"no release within {RELEASE_LIMIT} V gives the overshoot {overshoot:.3%}")
-        return scipy.optimize.brentq(error, low, high, xtol=1e-5)
-
-    rate = rate_for(0.0)
-    release = release_for(rate)
-    rate = rate_for(release)
-    release = release_for(rate)
-    return Slewing(rate, release)
+    # start from the slope alone, which the release barely moves
+    x = [0.0, 0.0]
+    for _ in range(3):
+        x[0] -= math.log1p(errors(x)[0])
+    solution, _, status, message = scipy.optimize.fsolve(errors, x, xtol=1e-7, full_output=True)
+    residual = errors(solution)
+    if status != 1 or abs(residual[0]) > 1e-4 or abs(residual[1]) > 1e-3:
+        raise MeasureError(f"no slew rate and release give the slope {target:g} V/s and"
+                           f" the overshoot {overshoot:.3%}: {message.strip()}")
+    if abs(solution[1]) > 1:
+        raise MeasureError(f"the release {solution[1] * RELEASE_LIMIT:g} V lies beyond {RELEASE_LIMIT} V")
+    return Slewing(float(target * math.exp(solution[0])), float(solution[1] * RELEASE_LIMIT))
 
 
 # ----------------------------------------------------------------------------
