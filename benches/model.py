@@ -105,7 +105,7 @@ def main():
     slewing = model.fit_slewing(loop, transfer.a1, stimulus, slope, rise)
 
     # predictions
-    model_settle, model_rise, _ = model.step_figures(loop, slewing, transfer.a1, stimulus)
+    model_settle, model_rise = model.settling(loop, slewing, transfer.a1, stimulus)
     sndr, tone = model.sndr_db(transfer, loop, noise_freq, density)
     sampled = (model.noise_power(noise_freq, density, noise_freq[0], model.SAMPLE_RATE / 2)
                + model.noise_power(noise_freq, density, model.SAMPLE_RATE / 2, noise_freq[-1]))

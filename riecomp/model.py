@@ -21,18 +21,19 @@ from riecomp.measure import MeasureError
 # in which the stage must settle and converts 12 bits in the rest of a 1 us
 # period, so the model samples at 1 MS/s and folds the noise to 500 kHz.
 
-SAMPLE_RATE      = 1e6       # Hz
-RECORD_POINTS    = 16384
-TONE_CYCLES      = 163       # odd, so every sample falls on a new phase
-TONE_AMPLITUDE   = 0.8       # V differential peak, 1.6 Vpp at the outputs
-NOISE_SEED       = 1
+SAMPLE_RATE         = 1e6       # Hz
+RECORD_POINTS       = 16384
+TONE_CYCLES         = 163       # odd, so every sample falls on a new phase
+TONE_AMPLITUDE      = 0.8       # V differential peak, 1.6 Vpp at the outputs
+NOISE_SEED          = 1
 
-LOOP_FIT_FLOOR   = 0.3       # lowest |T| fitted, about 2.5 fu
-SLEW_WINDOW      = (0.3, 0.7)
-RELEASE_LIMIT    = 0.3       # V differential, bracket of the release fit
-OVERSHOOT_SCALE  = 1e-3      # fraction, overshoot residual's unit in the fit
-SOLVER_STEP      = 0.1e-9    # s, largest step of the time-domain model
-SOLVER_TOLERANCE = 1e-8
+LOOP_FIT_FLOOR      = 0.3       # lowest |T| fitted, about 2.5 fu
+SLEW_WINDOW         = (0.3, 0.7)
+RELEASE_LIMIT       = 0.3       # V differential, bracket of the release fit
+OVERSHOOT_SCALE     = 1e-3      # fraction, overshoot residual's unit in the fit
+RECORD_LENGTHENINGS = 2
+SOLVER_STEP         = 0.1e-9    # s, largest step of the time-domain model
+SOLVER_TOLERANCE    = 1e-8
 
 
 # ----------------------------------------------------------------------------
@@ -244,13 +245,40 @@ def step_response(loop, slewing, gain, stimulus, points=None):
     return solution.t, solution.y[1]
 
 
-def step_figures(loop, slewing, gain, stimulus):
-    """Settling time to 0.1 %, overshoot and mid-step slope of the model."""
+def step_shape(loop, slewing, gain, stimulus):
+    """Overshoot and mid-step slope of the model over the stimulus's record,
+    read as the transistors' step is read."""
     time, output = step_response(loop, slewing, gain, stimulus)
     initial = output[0]
-    settle = measure.settling_time(time, output, stimulus.time, initial=initial)
+    expected = gain * stimulus(stimulus.stop)
+    final, _ = measure._final_level(time, output)
+    if abs(final - expected) > 0.01 * abs(expected - initial):
+        raise MeasureError(
+            f"the model ends its record at {final:.4g} V, short of {expected:.4g} V;"
+            f" a slew rate of {slewing.rate:g} V/s is too slow for it")
     rise = measure.overshoot(time, output, stimulus.time, initial=initial)
-    return settle, rise, mid_slope(time, output, stimulus.time, initial)
+    return rise, mid_slope(time, output, stimulus.time, initial)
+
+
+def settling(loop, slewing, gain, stimulus):
+    """Settling time to 0.1 % and overshoot of the model.
+
+    A model that has not settled at the end of the stimulus's record is run
+    again over a record four times as long, up to RECORD_LENGTHENINGS times,
+    since the model costs little and a slow stage must still get a figure.
+    """
+    for lengthening in range(RECORD_LENGTHENINGS + 1):
+        stop = stimulus.time + (stimulus.stop - stimulus.time) * 4 ** lengthening
+        longer = dataclasses.replace(stimulus, stop=stop)
+        time, output = step_response(loop, slewing, gain, longer)
+        initial = output[0]
+        try:
+            settle = measure.settling_time(time, output, longer.time, initial=initial)
+        except MeasureError:
+            if lengthening == RECORD_LENGTHENINGS:
+                raise
+            continue
+        return settle, measure.overshoot(time, output, longer.time, initial=initial)
 
 
 def mid_slope(time, output, start, initial, window=SLEW_WINDOW):
@@ -286,14 +314,31 @@ def fit_slewing(loop, gain, stimulus, slope, overshoot):
 
     def errors(x):
         trial = Slewing(target * math.exp(x[0]), x[1] * RELEASE_LIMIT)
-        _, rise, trial_slope = step_figures(loop, trial, gain, stimulus)
+        rise, trial_slope = step_shape(loop, trial, gain, stimulus)
         return [abs(trial_slope) / target - 1, (rise - overshoot) / OVERSHOOT_SCALE]
 
-    # start from the slope alone, which the release barely moves
-    x = [0.0, 0.0]
-    for _ in range(3):
-        x[0] -= math.log1p(errors(x)[0])
-    solution, _, status, message = scipy.optimize.fsolve(errors, x, xtol=1e-7, full_output=True)
+    def slope_error(logarithm):
+        try:
+            return errors([logarithm, 0.0])[0]
+        except MeasureError:
+            return -1.0  # too slow to finish the step in the record
+
+    def overshoot_error(release, logarithm):
+        return errors([logarithm, release])[1]
+
+    # slope alone first, which the release barely moves, then the release,
+    # then both together from there
+    low, high = math.log(0.3), math.log(3.0)
+    if slope_error(low) * slope_error(high) > 0:
+        raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
+    rate = scipy.optimize.brentq(slope_error, low, high, xtol=1e-4)
+    if overshoot_error(-1, rate) * overshoot_error(1, rate) > 0:
+        raise MeasureError(
+            f"no release within {RELEASE_LIMIT} V gives the overshoot {overshoot:.3%}")
+    release = scipy.optimize.brentq(overshoot_error, -1, 1, args=(rate,), xtol=1e-4)
+
+    solution, _, status, message = scipy.optimize.fsolve(
+        errors, [rate, release], xtol=1e-7, full_output=True)
     residual = errors(solution)
     if status != 1 or abs(residual[0]) > 1e-4 or abs(residual[1]) > 1e-3:
         raise MeasureError(f"no slew rate and release give the slope {target:g} V/s and"

@@ -193,10 +193,17 @@ def test_slow_slewing_sets_the_slope():
 
 def test_slewing_fit_round_trip():
     known = model.Slewing(19e6, -0.08)
-    _, rise, slope = model.step_figures(LOOP, known, 1.94, STEP)
+    rise, slope = model.step_shape(LOOP, known, 1.94, STEP)
     fitted = model.fit_slewing(LOOP, 1.94, STEP, slope, rise)
     assert fitted.rate == pytest.approx(known.rate, rel=1e-3)
     assert fitted.release == pytest.approx(known.release, rel=1e-2)
+
+
+def test_slow_model_gets_a_longer_record():
+    # At 1 V/us the 0.78 V step takes about 800 ns, beyond the 400 ns after
+    # the step that the stimulus holds.
+    settle, _ = model.settling(LOOP, model.Slewing(1e6, 0.0), 1.94, STEP)
+    assert 0.7e-6 < settle < 1.0e-6
 
 
 def test_release_shape():
