@@ -17,13 +17,15 @@ from riecomp.measure import MeasureError
 # ----------------------------------------------------------------------------
 # Stated parameters
 # ----------------------------------------------------------------------------
-# The ADC that the stage drives is a SAR converter that tracks for the 250 ns
-# in which the stage must settle and converts 12 bits in the rest of a 1 us
-# period, so the model samples at 1 MS/s and folds the noise to 500 kHz.
+# No sample rate is given for the ADC. A SAR converter on this chip that
+# tracks for the 250 ns in which the stage settles, and converts 12 bits in
+# the rest of a 1 us period, runs at 1 MS/s, so the model samples at 1 MS/s
+# and folds the noise to 500 kHz. The tone sits on the coherent bin nearest
+# 10 kHz (163 cycles in 16384 points, 9.95 kHz).
 
 SAMPLE_RATE         = 1e6       # Hz
 RECORD_POINTS       = 16384
-TONE_CYCLES         = 163       # odd, so every sample falls on a new phase
+TONE_CYCLES         = 163       # odd, so no two samples share a phase
 TONE_AMPLITUDE      = 0.8       # V differential peak, 1.6 Vpp at the outputs
 NOISE_SEED          = 1
 
