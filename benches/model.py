@@ -45,7 +45,7 @@ def trimmed_code(folder, head):
     small = {"vin_start": -trim.TEST_STEP / 2, "vin_end": trim.TEST_STEP / 2}
     q_by_code = []
     for code in trim.CODES:
-        text = trim.deck("step.sp", "riecomp model trim sweep", head, {**small, "code": code},
+        text = trim.deck("trim_step.sp", "riecomp model trim sweep", head, {**small, "code": code},
                          CODE_CONTROL)
         trim.simulate(folder, f"sweep{code}", text, ["sweep.txt"])
         *_, rise = step.figures(folder / "sweep.txt", trim.STEP_START)
@@ -59,7 +59,7 @@ def trimmed_code(folder, head):
 def large_step(folder, head, code):
     """The transistors' 0.8 V output step: settling, overshoot, mid slope."""
     values = {"vin_start": -trim.MAIN_STEP / 2, "vin_end": trim.MAIN_STEP / 2, "code": code}
-    text = trim.deck("step.sp", "riecomp model large step", head, values)
+    text = trim.deck("trim_step.sp", "riecomp model large step", head, values)
     trim.simulate(folder, "large", text, ["step.txt"])
     time, output, settle, _, rise = step.figures(folder / "step.txt", trim.STEP_START)
     _, vectors = measure.read_vectors(folder / "step.txt", ["inp", "inn", "outp", "outn", "holdp", "holdn"])

@@ -148,7 +148,83 @@ The output noise density is flat to the loop's bandwidth and falls above it.
 
 .. image:: plots/noise_density.png
 
-TRIM_SECTIONS
+5. Trim procedure
+=================
+
+The code is chosen once, on the production tester, at 27 C and 1.8 V. The
+tester applies a 50 mV differential input step, samples the difference of
+the two sampling capacitors every 10 ns, and reads the overshoot of the
+100 mV output step. A binary search over the codes (Q falls as the code
+rises) finds the smallest code whose Q is 0.6 or less, Q being taken from
+the overshoot by the second-order relation. No overshoot reads as Q at or
+below 0.5.
+
+The decision margin is small, because Q one code below the chosen code lies
+just above 0.6. At Q = 0.606 the overshoot is 1.02 mV against 0.88 mV at
+Q = 0.6. Each reading therefore takes the peak from a cubic spline through
+the samples after the step, and is averaged over repeats. The tester starts
+with 32 repeats and adds repeats, up to 1024, until the averaged overshoot
+lies 3 sigma clear of the 0.6 threshold. The peak is narrow (about 39 ns
+after the step at typical), so the parabola through the largest sample and
+its neighbours is biased by up to 0.6 mV and is not used (it picked code 4
+in place of 5 at ff_hot with one grid phase).
+
+The tester bench (benches/tester.py) runs this search on the stage's
+noiseless 50 mV steps with the stage's own output noise added, drawn with a
+fixed seed from the .noise density at the sampling capacitors, at every
+phase of the 10 ns grid from 0 to 9 ns after the step. Its code is compared
+with the corner sweep, which reads every code from the simulator's own time
+points. The table gives the figures of the run named in section 4.
+
+TESTER_TABLE
+
+6. Trim register
+================
+
+riecomp_trim (rtl/riecomp_trim.sv) holds the code. Each bit and its
+complement come from their own flop, so the two gates of a bank switch
+change together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - write clock, 20 ns period in the timing constraints
+   * - rst_n
+     - input
+     - asynchronous reset, active low, to code 7
+   * - we
+     - input
+     - write enable, sampled on the rising edge of clk
+   * - wdata[2:0]
+     - input
+     - code to write
+   * - trim[2:0]
+     - output
+     - t2 t1 t0 of the trim banks
+   * - trim_b[2:0]
+     - output
+     - t2b t1b t0b of the trim banks
+
+After reset the code is 7, the largest Miller capacitor and the most damped
+loop. A code is written by holding we high across one rising edge of clk
+with the code on wdata. The register is synthesised to 15 sky130_fd_sc_hd
+cells. The gate netlist (rtl/riecomp_trim.spice, written by Yosys from
+rtl/gates.tcl) writes code 4 in the step bench at every corner, from the
+stage's own vdd, and the step bench reads the code back from the banks'
+gate ports just before the step (row trim_code).
+
+flow/run.sh takes the register through the stock OpenROAD flow on sky130hd,
+with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
+Liberty file.
+
+FLOW_TABLE
 
 7. Layout
 =========
