@@ -200,6 +200,29 @@ def noise_density(runs, out, temp=85):
     save(figure, out / "noise_density.png")
 
 
+def model_against_transistors(runs, out):
+    figure, (settling, overshoot) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    labels, positions = [], []
+    for index, (corner, temp) in enumerate((c, t) for c in CORNERS for t in TEMPS):
+        log = folder(runs, "model", corner, temp) / "command.log"
+        labels.append(f"{corner}\n{temp} C")
+        positions.append(index)
+        settling.bar(index - 0.2, printed(log, "transistor_settle_ns"), 0.4, color="tab:blue",
+                     label="transistors" if index == 0 else None)
+        settling.bar(index + 0.2, printed(log, "settle_ns"), 0.4, color="tab:orange",
+                     label="model" if index == 0 else None)
+        overshoot.bar(index - 0.2, printed(log, "overshoot_pct"), 0.4, color="tab:blue")
+        overshoot.bar(index + 0.2, printed(log, "model_overshoot_pct"), 0.4, color="tab:orange")
+    settling.set_ylabel("settling to 0.1 %, ns")
+    overshoot.set_ylabel("overshoot, %")
+    overshoot.set_xticks(positions, labels, fontsize=7)
+    settling.legend()
+    settling.set_title("0.8 V step at the trimmed code: model against the transistors")
+    for axis in (settling, overshoot):
+        axis.grid(True, axis="y", alpha=0.3)
+    save(figure, out / "model.png")
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -217,6 +240,7 @@ def main():
     q_against_code(arguments.runs, arguments.out)
     thd_spectrum(arguments.runs, arguments.out)
     noise_density(arguments.runs, arguments.out)
+    model_against_transistors(arguments.runs, arguments.out)
 
 
 if __name__ == "__main__":
