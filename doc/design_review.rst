@@ -149,7 +149,10 @@ figures. The table lists the faults found and where each is covered.
      - serious
      - The step bench reads the code back from the bank's gate ports and a
        project row requires the written code.
-     - open: comes with the trim register
+     - row trim_code (the code read back at the banks' gate ports must be
+       the written 4, at every corner); faults reversed_complement (logic
+       bench) and reversed_complement_gates (gate netlist redrawn, step
+       bench)
    * - S3
      - Q one code below the trimmed code lies just above 0.6, so the
        tester's decision margin is about 140 uV of overshoot, below the
@@ -158,7 +161,9 @@ figures. The table lists the faults found and where each is covered.
      - The sweep stays the reference. The tester fits a parabola through
        the samples around the peak, averages to 3 sigma at the smallest
        margin and prints that margin.
-     - open: comes with the tester procedure (row trim_agreement)
+     - tester bench, row trim_agreement at every corner, with the
+       decision margin printed. The peak is read from a cubic spline, not
+       a parabola (F16)
    * - S4
      - The 2.8 % large-step overshoot seen at ss, 1.62 V, -40 C came with
        the first cut's switch, which cut one capacitor off near mid-rail.
@@ -169,8 +174,9 @@ figures. The table lists the faults found and where each is covered.
        every corner and temperature and printed (trim.overshoot_pct). The
        model, still to come, slews through the pair's tanh into Cc with
        the drop across Rz.
-     - trim bench (overshoot_pct) at every corner and temperature; the
-       model's row model_settling once the model exists
+     - trim bench (overshoot_pct) at every corner and temperature; model
+       bench, rows model_settling and model_settling_range (every corner
+       and temperature). The fitted slewing offset is a lag (F19)
    * - S5
      - A bootstrapped switch holds its gate above vdd only after a hold
        phase has charged its boost capacitor. A transient that tracks from
@@ -335,3 +341,50 @@ note under doc/failures.
        sigma.
      - offset run with 50 samples (benches/offset_summary.py); thd bench
        at ss_cold with vocm at 0.8227 V and 0.9773 V
+   * - F15
+     - The loop gain shows no left-half-plane zero from Rz. With its gate,
+       Rz (about 1.7 kOhm) nearly equals 1/gm5 (about 1.4 kOhm), and the
+       poles above p2 add phase. The model's fit puts an effective
+       right-half-plane zero at 117 to 265 MHz at every corner.
+     - note
+     - No change: the loop phase margin is 70 deg or more at every corner
+       and temperature. The model's zero term is signed.
+     - model bench (zero_mhz); row loop_pm
+   * - F16
+     - The tester's three-point parabola through the 10 ns samples misread
+       the narrow overshoot peak (about 39 ns after the step) by -0.22 to
+       +0.62 mV, a bias that averaging can't remove, and picked code 4 in
+       place of 5 at ff_hot with one grid phase.
+     - serious
+     - The peak is read from a cubic spline through the samples; the
+       parabola's result is still printed.
+     - tester bench (code_error, parabola_code_error)
+   * - F17
+     - An .if in the fixture, to leave the trim sources out of the step
+       bench, stopped every deck before the operating point.
+     - moderate
+     - Series resistors of 1 Ohm or 1 TOhm by parameter; the trim sweep
+       has its own step deck without the register.
+     - every bench that includes the fixture
+   * - F18
+     - The first gate netlist from Yosys left every cell's supply pins
+       unconnected.
+     - serious
+     - The generator ties VPWR and VPB to vdd and VGND and VNB to vss
+       and writes the cells in the kit's port order.
+     - step bench (row trim_code); rebuilt check of the committed netlist
+   * - F19
+     - The first step model, without a release term, settled 17 % faster
+       than the transistors at tt and 27 C. The transistors hold the
+       output 36 to 46 mV a side behind the Miller capacitor's voltage
+       while slewing, not ahead of it by the Rz drop.
+     - serious
+     - A release term, fitted with the slew rate to the transistors'
+       mid-step slope and overshoot.
+     - model bench, rows model_settling and model_settling_range
+   * - F20
+     - The closed-stage DC sweep was printed with six digits, which left
+       the cubic resolved to about 1 %.
+     - moderate
+     - Printed with twelve digits; a cut or missing point raises.
+     - tests of riecomp/model.py
