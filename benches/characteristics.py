@@ -99,6 +99,7 @@ def main():
     netlists = {
         "*":      "extracted ota, schematic bias and feedback",
         "switch": "bench's ADC switch alone",
+        "step":   "extracted ota, schematic bias and feedback, register as kit cells",
         "logic":  "RTL in Icarus",
         "flow":   "routed register (OpenROAD)",
     }

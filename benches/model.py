@@ -121,6 +121,7 @@ def main():
     print(f"pm_deg = {measure.phase_margin(freq, fitted):.2f}")
     print(f"slew_v_per_us = {slewing.rate / 1e6:.3f}")
     print(f"release_mv = {slewing.release / 2 * 1e3:.2f}")
+    print(f"release_at_limit = {int(abs(slewing.release) >= model.RELEASE_LIMIT)}")
     print(f"closed_gain = {transfer.a1:.5f}")
     print(f"cubic_per_v2 = {transfer.a3 / transfer.a1:.6f}")
     print(f"hd3_dc_db = {model.harmonic_distortion_db(transfer, model.TONE_AMPLITUDE / transfer.a1):.2f}")

@@ -5,6 +5,7 @@
 # passives, trim_temp, trim_vdd) and then checked at the point's own
 # temperature and supply.
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -42,6 +43,8 @@ foreach code 0 1 2 3 4 5 6 7
 end
 .endc
 """
+
+PARALLEL = 4    # ngspice runs at once, one thread each
 
 
 def header(temperature=None, supply=None):
@@ -89,6 +92,13 @@ def deck(bench, title, head, parameters, control=None):
     settings = "\n".join(f".param {name}={value}" for name, value in parameters.items())
     fixed = "\n".join(line for line in head.splitlines() if line.startswith(".param"))
     return f"{title}\n{head}\n{body}\n\n{settings}\n{fixed}\n.end\n"
+
+
+def simulate_all(jobs):
+    """Runs simulate() on each (folder, name, text, outputs), PARALLEL at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        for done in [pool.submit(simulate, *job) for job in jobs]:
+            done.result()
 
 
 def simulate(folder, name, text, outputs):
@@ -144,24 +154,28 @@ def main():
         print(f"q_code{code} = {q_by_code[code]:.4f}")
     code, q = measure.smallest_code(q_by_code, Q_MAX)
 
-    # the chosen code at the point's own temperature and supply
-    text = deck("trim_step.sp", "riecomp trim settling", point_head, {**large, "code": code})
-    simulate(folder, "settle", text, ["step.txt"])
+    # the chosen code at the point's own temperature and supply, and the
+    # common-mode crossover at code 0, the fastest, against the trimmed loop
+    # The small step writes its own step.txt, so it runs in a folder of its own.
+    small_folder = folder / "small"
+    small_folder.mkdir(exist_ok=True)
+    simulate_all([
+        (folder, "settle", deck("trim_step.sp", "riecomp trim settling", point_head,
+                                {**large, "code": code}), ["step.txt"]),
+        (small_folder, "settle_small", deck("trim_step.sp", "riecomp trim small step", point_head,
+                                            {**small, "code": code}), ["step.txt"]),
+        (folder, "loop", deck("loop.sp", "riecomp trim loop gain", point_head, {"code": code}),
+         ["loop_voltage.txt", "loop_current.txt"]),
+        (folder, "common", deck("cmfb.sp", "riecomp trim common-mode loop", point_head, {}),
+         ["cmfb_voltage0.txt", "cmfb_current0.txt"]),
+    ])
     _, _, settle, _, rise = step.figures(folder / "step.txt", STEP_START)
+    _, _, settle_small, _, _ = step.figures(small_folder / "step.txt", STEP_START)
 
-    text = deck("trim_step.sp", "riecomp trim small step", point_head, {**small, "code": code})
-    simulate(folder, "settle_small", text, ["step.txt"])
-    _, _, settle_small, _, _ = step.figures(folder / "step.txt", STEP_START)
-
-    text = deck("loop.sp", "riecomp trim loop gain", point_head, {"code": code})
-    simulate(folder, "loop", text, ["loop_voltage.txt", "loop_current.txt"])
     freq, gain = loopgain.paired(folder / "loop_voltage.txt", folder / "loop_current.txt", "differential")
     margin = measure.phase_margin(freq, gain)
     unity = measure.crossover(freq, gain)
 
-    # common-mode crossover at code 0, the fastest, against the trimmed loop
-    text = deck("cmfb.sp", "riecomp trim common-mode loop", point_head, {})
-    simulate(folder, "common", text, ["cmfb_voltage0.txt", "cmfb_current0.txt"])
     freq, common = loopgain.single(folder / "cmfb_voltage0.txt", folder / "cmfb_current0.txt")
     common_unity = measure.crossover(freq, common)
 

@@ -112,9 +112,24 @@ The characteristics in section 4 hold under the conditions below.
 4. Electrical characteristics
 =============================
 
-CHARACTERISTICS_RUN
+The table gives every row of the specification and of the project, with
+its limit and the least, typical (tt, 27 C) and greatest figure over tt,
+ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
+figures come from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, and the curves below from the same run's folders
+(benches/plots.py). The OTA core is simulated as the netlist that Magic
+extracts from its layout, with wiring capacitance; bias and feedback are
+schematics. signoff's own table labels these rows "met on the schematic"
+although the core is extracted.
 
 .. include:: characteristics.rst
+
+Under mismatch the output common mode moves as well. In 50 fixed-seed
+samples at tt (`signoff sim signoff/riecomp.toml offset --corner tt
+--samples 50` at commit 70e5388, extracted ota) its error from vocm has a
+mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of -77.3 mV. THD at
+ss_cold stays at -80.2 dB or better with vocm 77.3 mV low, and reads
+-66.6 dB at 85 C with vocm 77.3 mV high, within the -66 dB limit but with
+little margin, because the stage-2 PMOS runs short of source-drain voltage.
 
 The 0.8 V step settles without ringing at typical and at the slowest corner
 of the step bench.
@@ -176,7 +191,45 @@ phase of the 10 ns grid from 0 to 9 ns after the step. Its code is compared
 with the corner sweep, which reads every code from the simulator's own time
 points. The table gives the figures of the run named in section 4.
 
-TESTER_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 12 16 12 12 12
+
+   * - Corner
+     - Sweep code
+     - Tester code
+     - Code error
+     - Smallest margin
+     - Repeats there
+     - Reading noise
+     - Grid phase
+   * - tt
+     - 4
+     - 4
+     - 0
+     - 0.211 mV (code 3)
+     - 32
+     - 0.283 mV
+     - 4 ns
+   * - ss_cold
+     - 3
+     - 3
+     - 0
+     - 0.456 mV (code 3)
+     - 32
+     - 0.359 mV
+     - 9 ns
+   * - ff_hot
+     - 5
+     - 5
+     - 0
+     - 0.106 mV (code 4)
+     - 91
+     - 0.293 mV
+     - 5 ns
+
+The reading noise is the sigma of one reading. The three-point parabola
+would have picked code 4 at ff_hot with one grid phase of ten.
 
 6. Trim register
 ================
@@ -224,7 +277,30 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-FLOW_TABLE
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Result
+   * - Router, antenna, DRC and electrical violations
+     - 0
+     - 0
+   * - Worst setup slack, slow corner, 5 % derate
+     - at least 0 ns
+     - 13.30 ns
+   * - Worst hold slack, fast corner, 5 % derate
+     - at least 0 ns
+     - 0.197 ns
+   * - Self-checking testbench, failures of 4862 checks
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
 
 7. Layout
 =========
@@ -248,4 +324,157 @@ The core is clean in the kit's KLayout DRC deck and in Magic's full rules
 (antenna rules are not run), and matches its schematic in netgen, in the
 signoff run of the ota configuration named in section 4.
 
-MODEL_SECTION
+8. Model
+========
+
+The error and noise model (riecomp/model.py) describes the closed stage by
+its differential output. The input pair steers its tail current into the
+Miller capacitor through a tanh characteristic, and the second stage
+follows with one pole:
+
+::
+
+   e      = G x(t) - vo                  G = a1 (1 + T0) / T0
+   u      = wT e / SR                    wT = T0 p1
+   dvc/dt = SR tanh(u) - p1 vc
+   w      = vc + tz dvc/dt + vr h(u)     h(u) = tanh(u) (1 - sech(u))
+   dvo/dt = p2 (w - vo)
+
+At rest this is the loop gain T(s) = T0 (1 + s tz) / ((1 + s/p1)
+(1 + s/p2)), fitted to each corner's loop gain. SR and the release term vr
+are fitted together to the transistors' 0.8 V step (mid-step slope and
+overshoot), so the settling time is a prediction. The fitted vr is a lag
+of 36 to 46 mV a side. Distortion comes from a cubic fitted to a DC sweep
+of the closed stage, raised at each harmonic by the fall of the loop gain.
+Noise comes from the .noise density at the sampling capacitors, from 10 Hz
+to 10 GHz, folded to half of the stated 1 MS/s sample rate (a 12-bit SAR
+converter that tracks for 250 ns in a 1 us period). The SNDR record has
+16384 points and a 1.6 Vpp tone on the coherent bin nearest 10 kHz
+(9.95 kHz).
+
+The model settles slightly later than the transistors at every corner and
+temperature.
+
+.. image:: plots/model.png
+
+The model's fitted parameters and predictions at every corner and
+temperature, from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, are below. A negative zero frequency is an
+effective right-half-plane zero (design review, finding F15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 6 9 10 9 9 10 10 9 9
+
+   * - Corner
+     - Temp
+     - Code
+     - fu
+     - Zero
+     - SR
+     - vr
+     - Settling, transistors
+     - Settling, model
+     - Error
+     - SNDR
+   * - tt
+     - -40 C
+     - 4
+     - 13.11 MHz
+     - -218.9 MHz
+     - 19.39 V/us
+     - -40.6 mV
+     - 60.55 ns
+     - 63.36 ns
+     - 4.63 %
+     - 67.05 dB
+   * - tt
+     - 27 C
+     - 4
+     - 11.39 MHz
+     - -167.5 MHz
+     - 19.10 V/us
+     - -41.2 mV
+     - 80.57 ns
+     - 83.61 ns
+     - 3.78 %
+     - 65.97 dB
+   * - tt
+     - 85 C
+     - 4
+     - 10.24 MHz
+     - -139.2 MHz
+     - 18.95 V/us
+     - -41.3 mV
+     - 87.84 ns
+     - 91.34 ns
+     - 3.98 %
+     - 65.18 dB
+   * - ss_cold
+     - -40 C
+     - 3
+     - 12.64 MHz
+     - -265.5 MHz
+     - 18.50 V/us
+     - -41.4 mV
+     - 63.40 ns
+     - 66.29 ns
+     - 4.56 %
+     - 66.94 dB
+   * - ss_cold
+     - 27 C
+     - 3
+     - 11.04 MHz
+     - -204.7 MHz
+     - 18.23 V/us
+     - -44.0 mV
+     - 84.78 ns
+     - 88.07 ns
+     - 3.87 %
+     - 65.78 dB
+   * - ss_cold
+     - 85 C
+     - 3
+     - 9.96 MHz
+     - -171.1 MHz
+     - 17.99 V/us
+     - -46.3 mV
+     - 92.57 ns
+     - 96.22 ns
+     - 3.94 %
+     - 64.88 dB
+   * - ff_hot
+     - -40 C
+     - 5
+     - 13.85 MHz
+     - -178.8 MHz
+     - 20.95 V/us
+     - -36.2 mV
+     - 66.33 ns
+     - 68.62 ns
+     - 3.44 %
+     - 67.02 dB
+   * - ff_hot
+     - 27 C
+     - 5
+     - 11.96 MHz
+     - -137.9 MHz
+     - 20.51 V/us
+     - -36.9 mV
+     - 77.44 ns
+     - 79.90 ns
+     - 3.17 %
+     - 65.91 dB
+   * - ff_hot
+     - 85 C
+     - 5
+     - 10.70 MHz
+     - -116.8 MHz
+     - 20.23 V/us
+     - -36.9 mV
+     - 84.49 ns
+     - 86.91 ns
+     - 2.87 %
+     - 65.04 dB
+
+The SNDR is set by noise. The sampled noise is 252 to 313 uV rms, and the
+DC cubic puts the third harmonic 78 to 92 dB below the tone.

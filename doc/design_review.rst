@@ -115,7 +115,7 @@ The table lists the faults found in the plan.
      - project row cmfb_crossover; rows cmfb_pm and cmfb_startup
 
 3. Second round: the revised plan
---------------------------------
+---------------------------------
 
 The revised plan (real ADC switch, one bench fixture, trim register in the
 step bench, drawn core) was read against the first cut's netlists and

@@ -334,9 +334,24 @@ def fit_slewing(loop, gain, stimulus, slope, overshoot):
     if slope_error(low) * slope_error(high) > 0:
         raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
     rate = scipy.optimize.brentq(slope_error, low, high, xtol=1e-4)
-    if overshoot_error(-1, rate) * overshoot_error(1, rate) > 0:
-        raise MeasureError(
-            f"no release within {RELEASE_LIMIT} V gives the overshoot {overshoot:.3%}")
+    ends = overshoot_error(-1, rate), overshoot_error(1, rate)
+    if ends[0] * ends[1] > 0:
+        # The transistors' overshoot lies outside what any release within
+        # the limit gives (a stage that slews for most of the step). The
+        # release stays at the nearer bound and only the slope is matched,
+        # so the model's overshoot, printed beside the transistors', differs.
+        bound = -1.0 if abs(ends[0]) < abs(ends[1]) else 1.0
+
+        def bounded_slope_error(logarithm):
+            try:
+                return errors([logarithm, bound])[0]
+            except MeasureError:
+                return -1.0
+
+        if bounded_slope_error(low) * bounded_slope_error(high) > 0:
+            raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
+        rate = scipy.optimize.brentq(bounded_slope_error, low, high, xtol=1e-7)
+        return Slewing(float(target * math.exp(rate)), bound * RELEASE_LIMIT)
     release = scipy.optimize.brentq(overshoot_error, -1, 1, args=(rate,), xtol=1e-4)
 
     solution, _, status, message = scipy.optimize.fsolve(

@@ -213,6 +213,16 @@ def test_release_shape():
     assert model.release_shape(-50.0) == pytest.approx(-1.0)
 
 
+def test_slewing_fit_holds_the_release_at_its_bound():
+    # An overshoot that no release within the limit reaches keeps the
+    # release at the nearer bound and still matches the slope.
+    known = model.Slewing(19e6, -model.RELEASE_LIMIT)
+    rise, slope = model.step_shape(LOOP, known, 1.94, STEP)
+    fitted = model.fit_slewing(LOOP, 1.94, STEP, slope, rise * 3 + 0.01)
+    assert fitted.release == -model.RELEASE_LIMIT
+    assert model.step_shape(LOOP, fitted, 1.94, STEP)[1] == pytest.approx(slope, rel=1e-3)
+
+
 @pytest.mark.parametrize("slope, overshoot", [(0.0, 0.001), (20e6, -0.001), (1e3, 0.001)])
 def test_slewing_fit_rejects(slope, overshoot):
     with pytest.raises(measure.MeasureError):
