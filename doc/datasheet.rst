@@ -115,7 +115,7 @@ The characteristics in section 4 hold under the conditions below.
 The table gives every row of the specification and of the project, with
 its limit and the least, typical (tt, 27 C) and greatest figure over tt,
 ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
-figures come from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, and the curves below from the same run's folders
+figures come from the signoff run that .ci/run made on a clean clone of commit 8092329, and the curves below from the same run's folders
 (benches/plots.py). The OTA core is simulated as the netlist that Magic
 extracts from its layout, with wiring capacitance; bias and feedback are
 schematics. signoff's own table labels these rows "met on the schematic"
@@ -277,7 +277,7 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, are below.
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 8092329, are below.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ temperature.
 .. image:: plots/model.png
 
 The model's fitted parameters and predictions at every corner and
-temperature, from the signoff run that .ci/run made on a clean clone of commit 3bc23ab, are below. A negative zero frequency is an
+temperature, from the signoff run that .ci/run made on a clean clone of commit 8092329, are below. A negative zero frequency is an
 effective right-half-plane zero (design review, finding F15).
 
 .. list-table::

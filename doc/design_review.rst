@@ -206,9 +206,12 @@ figures. The table lists the faults found and where each is covered.
        tester and model benches, which may push CI past its budget.
      - note
      - CI time is measured after the first extracted run: 19 min 42 s on
-       8 cores for .ci/run on a clean clone with the drawn core, before
-       the tester and the model are added.
-     - CI run time in the README
+       8 cores for .ci/run on a clean clone with the drawn core, and
+       48 min 32 s once the tester, the model, the register and their
+       faults are in. The trim bench now runs its point's four checks side
+       by side, which cut the spec check from 1417 s to 1082 s.
+     - open: CI time in the README and in signoff/pending (over the
+       30 minutes that CI aims at)
 
 4. Faults found while building
 ------------------------------

@@ -150,7 +150,7 @@ equations, parameters and figures.
 ## 2. Results
 
 The rows below are the worst figures of the `signoff run` that .ci/run made
-on a clean clone of commit 3bc23ab (build/signoff/riecomp/spec/table.md and
+on a clean clone of commit 8092329 (build/signoff/riecomp/spec/table.md and
 build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
 and, where a row names them, -40, 27 and 85 C at each corner. Both
 configurations ended SIGNOFF PASS. Every bench runs on the netlist that
@@ -342,7 +342,7 @@ and signoff/ota.limits.toml, unedited copies of the locked files). Only a
 last line of SIGNOFF PASS is signed off. While a row is missed and listed
 in signoff/pending, the last line is SIGNOFF OPEN. Both configurations now
 end SIGNOFF PASS. signoff/pending still holds two items of the project's
-own, which signoff does not judge: the datasheet, until it is written, and
+own, which signoff does not judge: the CI time, which is over its aim, and
 the 'tool:' item on signoff's netlist label (section 2).
 
 - signoff/ota.toml judges the drawn core: DRC (the kit's KLayout deck and
@@ -368,12 +368,13 @@ then print signoff/pending:
 One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
 `make test`. It fails when signoff says FAIL. On a clean clone of commit
-3bc23ab it took CI_WALL on 8 cores (CI_CPU of CPU time), of which the
-riecomp configuration's spec check took 1417 s and its faults CI_FAULTS,
-since each fault reruns its bench at every corner. That is over the 30
-minutes that CI aims at. The 50 mV sweep at the tester's conditions is
-simulated again by the trim bench at each temperature, by the tester and
-by the model, which is the largest share.
+8092329 it took 48 min 32 s on 8 cores (181 min of CPU time), of which the
+riecomp configuration's spec check took 1082 s and its faults 1724 s. The
+faults run after the spec check, and the longest, oversized_c0, reruns the
+trim bench at all nine points of trim_q. That is over the 30 minutes that
+CI aims at, and stands as an open item in signoff/pending. The 50 mV sweep
+at the tester's conditions, simulated again by the trim bench at each
+temperature, by the tester and by the model, is the largest share.
 
 Other targets: `make logic` and `make flow` run the register's testbench
 and flow alone, `make gates` writes rtl/riecomp_trim.spice again,
