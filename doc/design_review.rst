@@ -391,3 +391,162 @@ note under doc/failures.
      - moderate
      - Printed with twelve digits; a cut or missing point raises.
      - tests of riecomp/model.py
+
+5. Third round: the built design
+--------------------------------
+
+The design as signed off at commit bcaa1f2 was read again with its run
+folders, and the revised plan (output common-mode accuracy, full-scale
+headroom, power-down) with it. H1 to H5 and D5 are faults in figures that
+were signed off, P1 a fault in the revised plan's model. D1 to D4, D6 and
+P2 to P5 belong to circuits not built yet and stay open in
+signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The thd bench drove a fixed 0.4 V differential peak at the source.
+       The gain from the source is about 1.94, so the outputs swung 1.553
+       to 1.558 Vpp, not 1.6 Vpp. At 1.6046 Vpp, ss, 1.62 V, 85 C read
+       -73.22 dB against the -74.34 dB reported, and with vocm 77 mV high
+       -65.40 dB, past the limit, where F14 said -66.6 dB.
+     - serious
+     - The deck measures the gain at 100 kHz and sets the source for
+       1.6 Vpp at the outputs. thd.py prints the swing and fails outside
+       1.584 to 1.616 V. Every THD figure is restated.
+     - thd bench (output_vpp) at every corner and temperature; tests of
+       thd.py
+   * - H2
+     - The model's slew rate and release were fitted to the very 0.8 V
+       step whose settling they were then compared with, so model_settling
+       compared the step with itself. With the same parameters the 100 mV
+       step was 21.7 % off at ss, -40 C and 23.8 % at tt, -40 C.
+     - serious
+     - Every model parameter comes from a block simulation that is not a
+       closed-loop step. The model is compared on the 0.8 V step and on the
+       100 mV step through mid-rail.
+     - model bench, rows model_settling, model_settling_range and
+       model_small at every corner and temperature
+   * - H3
+     - The release term was held at its bound where no release reached the
+       overshoot. Under quarter_bias_reference at ff_hot the model read
+       181 ns against the transistors' 369 ns, and model_settle_time
+       passed.
+     - serious
+     - A fit or solve that leaves its range raises. The fault is caught by
+       the model's prediction, now taken from block simulations.
+     - fault quarter_bias_reference (row model_settle_time); tests of
+       riecomp/model.py
+   * - H4
+     - No test reached the code between the simulator and a figure. Taking
+       the best CMFB code for the worst, keeping the tester's best grid
+       phase, halving the probe's unit current in loopgain.py (about 15 deg
+       of loop_pm) or moving the model's settling band all passed pytest.
+       A negated common-mode loop gain read 249 deg and passed cmfb_pm.
+       No THD test held a second harmonic.
+     - serious
+     - Tests with a known answer and unequal values in both orders. A loop
+       gain whose DC sign is not the loop's raises. The noise bench's
+       worst-code pick moved from the deck's control block into Python.
+     - tests/test_benches.py, tests/test_measure.py, tests/test_model.py
+   * - H5
+     - The datasheet's table labelled the model's rows and trim_agreement
+       as extracted transistor figures, and the model description named no
+       run.
+     - moderate
+     - Model rows are labelled model, trim_agreement the tester's
+       procedure, and the model description names its runs.
+     - tests of benches/characteristics.py
+   * - D5
+     - feedback.sp carried estimated wire load on the summing nodes only,
+       none on the cross-coupled output routes or the midpoints of Rf.
+     - moderate
+     - Estimated loads on every net of the block while it stays schematic.
+     - every bench (feedback is simulated as schematic)
+   * - P1
+     - The plan's slewing term had the output lead the Miller capacitor by
+       the Miller current times Rz (+33 mV a side) and slew at I_tail/Cc.
+       The transistors lag by 36 to 46 mV a side, because o1 must move
+       about 60 mV for the stage-2 device to carry the load and Miller
+       current, and slew at about 19.1 V/us.
+     - fatal (for the model)
+     - The lag comes from a DC sweep of one stage-2 half, the slew rate
+       and release from a transient of the OTA with its loop opened and the
+       feedback network and ADC load in place. The model's overshoot is
+       printed beside the transistors'.
+     - model bench (both steps' overshoots and errors)
+   * - D1
+     - Under mismatch the output common mode leaves vocm with a sigma of
+       24.2 mV at tt and 29.4 mV at ss, -40 C (worst -90.9 mV of 50).
+       About two thirds of the variance is the 20 um^2 reference of the
+       1:4 CMFB mirror.
+     - serious
+     - Not built yet: 1:1 mirror, more area, error pair at a higher
+       current (riecomp architecture, section 5).
+     - open (signoff/pending)
+   * - D2
+     - The CMFB mirror's reference is drawn 39 to 46 um from the loads it
+       must match, and the split tails far from the stage-1 tail. A 1 mV
+       threshold gradient between the CMFB cell and the core moves the
+       output common mode by 10 to 13 mV.
+     - serious
+     - Not built yet: the reference in the load row, the split tails in
+       the tail row.
+     - open (signoff/pending)
+   * - D3
+     - The averaging resistors sit 48.7 um apart with no dummies, each
+       bypass MIM over its resistor with its bottom plate on cm.
+     - moderate
+     - Not built yet: one interleaved array with dummies, the MIMs beside
+       it with the bottom plate on the outputs.
+     - open (signoff/pending)
+   * - D4
+     - The input pair has no closed guard ring, pcasc runs over the pair,
+       and the gate bars are placed unlike (inp to o1p 3.40 fF, inn to o1n
+       2.53 fF).
+     - moderate
+     - Not built yet: closed p+ ring, pcasc beside the rows, both bars
+       alike.
+     - open (signoff/pending)
+   * - D6
+     - At ss, 1.62 V, 85 C an output near 1.3 V leaves the stage-2 PMOS
+       close to triode. A -0.8 V to +0.8 V differential output step takes
+       215 ns to 0.1 % of the step and over 300 ns to within 0.8 mV.
+     - serious
+     - Not built yet: a project row on the full-scale step, and the
+       headroom mended with the THD target.
+     - open (signoff/pending)
+   * - P2
+     - The plan's first common-mode target of 8 mV can't be reached: the
+       mismatch run draws each device on its own, so placement does not
+       move its sigma.
+     - serious
+     - The target is set from the THD need: sigma at most 12 mV at tt.
+     - open, with D1
+   * - P3
+     - ota was to take only enb, the wrong polarity for PMOS pull-ups to
+       vdd, and an NMOS pull-up stops a threshold below vdd.
+     - serious
+     - ota takes en; the pull-ups are PMOS gated by en.
+     - open: power-down not built (signoff/pending)
+   * - P4
+     - Once bias and feedback are drawn, faults patched into their
+       schematics are no longer simulated.
+     - serious
+     - Each such fault patches its cell's layout script with the schematic
+       and redraws.
+     - open: bias and feedback are not drawn yet
+   * - P5
+     - A power-down bench that starts with en low hides a missing o1
+       pull-up, since o1 then floats to vdd on the loads' leakage.
+     - serious
+     - en high, low, then high, with the current read at a stated time
+       after en falls.
+     - open: power-down not built (signoff/pending)
