@@ -12,7 +12,8 @@ from scipy.interpolate import CubicSpline
 
 FINAL_FRACTION        = 0.02     # tail of the record that gives the final level
 OVERSHOOT_FLOOR       = 2e-5     # smallest overshoot read as a resolvable Q
-PHASE_START_LIMIT     = 135.0    # deg, largest low-frequency loop-gain phase
+PHASE_LAG_LIMIT       = 135.0    # deg, largest lag of the loop gain's first point
+PHASE_LEAD_LIMIT      = 45.0     # deg, largest lead of the loop gain's first point
 THD_POINTS_PER_CYCLE  = 64
 NOISE_POINTS_PER_TURN = 20       # frequency points per cosine period at the longest lag
 NOISE_GRID_LIMIT      = 4_000_000
@@ -785,11 +786,9 @@ def crossover(freq, gain):
 def phase_margin(freq, gain, unstable_poles=0):
     """180 plus the unwrapped phase of gain in degrees at the crossover.
 
-    The phase is unwrapped from the lowest frequency, where a negative-feedback
-    loop gain lies near 0 degrees (or -90 for an integrating loop). A phase
-    beyond +-135 degrees there means the sign of the loop gain is inverted,
-    and raises MeasureError. The phase is interpolated linearly in log
-    frequency.
+    The phase is unwrapped from the lowest frequency and interpolated
+    linearly in log frequency. A negative-feedback loop gain starts near
+    0 degrees there, or lags by up to 90 for an integrating loop.
 
     unstable_poles = 1 is for a loop gain taken where a second, positive
     loop stays closed, so that the opened system has one real right-half-plane
@@ -798,23 +797,33 @@ def phase_margin(freq, gain, unstable_poles=0):
     makes while it crosses the unit circle between -180 and 0 degrees, so the
     phase is unwrapped from -180 and the margin is again 180 plus the phase
     at the crossover.
+
+    The caller states unstable_poles from the circuit, never from the gain
+    itself. A first point more than PHASE_LAG_LIMIT behind or PHASE_LEAD_LIMIT
+    ahead of the expected start has the wrong DC sign and raises
+    MeasureError, as does a crossover phase above 0 (a margin above 180).
     """
-    if unstable_poles not in (0, 1):
+    if isinstance(unstable_poles, bool) or unstable_poles not in (0, 1):
         raise MeasureError(f"unstable_poles must be 0 or 1, not {unstable_poles!r}")
     freq, gain, index, fraction = _unity_crossing(freq, gain)
+
+    # Unwrapped so that the first point lies within half a turn of the start
+    expected = -180.0 * unstable_poles
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if unstable_poles == 0 and abs(phase[0]) > PHASE_START_LIMIT:
+    phase -= 360.0 * math.floor((phase[0] - expected) / 360.0 + 0.5)
+    lead = phase[0] - expected
+    if not -PHASE_LAG_LIMIT <= lead <= PHASE_LEAD_LIMIT:
+        start = math.degrees(np.angle(gain[0]))
         raise MeasureError(
-            f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency,"
-            " which is positive feedback")
-    if unstable_poles == 1:
-        if abs(phase[0]) < PHASE_START_LIMIT:
-            raise MeasureError(
-                f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency,"
-                " not near -180 as one open-loop right-half-plane pole gives")
-        phase = phase - 360.0 * (phase[0] > 0)
+            f"loop gain phase is {start:.1f} deg at the lowest frequency, where"
+            f" {expected:.0f} deg is expected with {unstable_poles} open-loop"
+            " right-half-plane poles, so its DC sign is wrong")
 
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    if crossing_phase > 0:
+        raise MeasureError(
+            f"loop gain phase is {crossing_phase:.1f} deg at the crossover, a margin"
+            " above 180 deg, so the loop's sign or its open-loop poles are not as stated")
     return float(180.0 + crossing_phase)
 
 
