@@ -25,7 +25,10 @@ def paired(voltage_path, current_path, mode):
     in phase (mode "common"). File 1 holds v(driver+) v(driver-) v(load+)
     v(load-) with the probe voltages on, file 2 holds i(probe+) i(probe-)
     with unit currents injected at the drivers."""
-    sign = {"differential": -1, "common": 1}[mode]
+    signs = {"differential": -1, "common": 1}
+    if mode not in signs:
+        raise measure.MeasureError(f'mode must be "differential" or "common", not {mode!r}')
+    sign = signs[mode]
     names = ["driver_p", "driver_n", "load_p", "load_n"]
     freq, voltages = measure.read_vectors(voltage_path, names, complex_values=True)
     other, currents = measure.read_vectors(current_path, ["probe_p", "probe_n"], complex_values=True)
