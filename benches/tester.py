@@ -125,6 +125,34 @@ def search(records, densities, delay, fit):
     return low, decisions
 
 
+def closest(decisions):
+    """The decision nearest its threshold, as (code, decision, step size)."""
+    if not decisions:
+        raise measure.MeasureError("the search took no decision")
+    return min(decisions, key=lambda entry: entry[1].margin)
+
+
+def worst_search(searches, sweep_code):
+    """The search of (delay, code, decisions) furthest from the sweep.
+
+    Searches are ranked by their code's distance from the sweep's code, then
+    by their unresolved decisions, then by the smallest margin of any of
+    their decisions. The first search wins a tie.
+    """
+    def rank(entry):
+        _, code, decisions = entry
+        unresolved = sum(not decision.resolved for _, decision, _ in decisions)
+        return abs(code - sweep_code), unresolved, -closest(decisions)[1].margin
+
+    if not searches:
+        raise measure.MeasureError("no search to rank")
+    worst = None
+    for entry in searches:
+        if worst is None or rank(entry) > rank(worst):
+            worst = entry
+    return worst
+
+
 # ----------------------------------------------------------------------------
 # Search against the sweep
 # ----------------------------------------------------------------------------
@@ -139,28 +167,26 @@ def main():
 
     # The peak is read from the spline. The three-point parabola, which
     # misreads the stage's narrow peak at some grid delays, is printed beside it.
-    worst = None
+    searches = []
     for delay in SAMPLE_DELAYS:
         code, decisions = search(records, densities, delay, "spline")
-        closest = min(decisions, key=lambda entry: entry[1].margin)
-        unresolved = sum(not decision.resolved for _, decision, _ in decisions)
+        _, decision, size = closest(decisions)
         label = f"{delay * 1e9:.0f}ns"
         print(f"code_{label} = {code}")
-        print(f"margin_mv_{label} = {closest[1].margin * closest[2] * 1e3:.4f}")
-        print(f"repeats_{label} = {closest[1].repeats}")
-        rank = (abs(code - sweep_code), unresolved, -closest[1].margin)
-        if worst is None or rank > worst[0]:
-            worst = (rank, delay, code, decisions, closest, unresolved)
+        print(f"margin_mv_{label} = {decision.margin * size * 1e3:.4f}")
+        print(f"repeats_{label} = {decision.repeats}")
+        searches.append((delay, code, decisions))
 
     errors = [abs(search(records, densities, delay, "parabola")[0] - sweep_code)
               for delay in SAMPLE_DELAYS]
     print(f"parabola_code_error = {max(errors)}")
     print(f"parabola_misses = {sum(error > 0 for error in errors)}")
 
-    _, delay, code, decisions, closest, unresolved = worst
+    delay, code, decisions = worst_search(searches, sweep_code)
+    unresolved = sum(not decision.resolved for _, decision, _ in decisions)
     for visited, decision, _ in decisions:
         print(f"tester_q_code{visited} = {measure.q_from_overshoot(decision.reading):.4f}")
-    margin_code, decision, size = closest
+    margin_code, decision, size = closest(decisions)
     print(f"sweep_code = {sweep_code}")
     print(f"code = {code}")
     print(f"code_error = {abs(code - sweep_code)}")
