@@ -1,9 +1,10 @@
 riecomp noise: differential output noise, all eight codes
 * ----------------------------------------------------------------------------
-* noise.sp : integrated output noise, worst of eight codes
+* noise.sp : integrated output noise at all eight codes
 * ----------------------------------------------------------------------------
 * The figure is the driver's, at its outputs under the ADC load. The noise
-* at the sampling capacitors is printed too, for information.
+* at the sampling capacitors is written too, for information. noise.py
+* takes the worst code of each.
 
 .include ../spice/riecomp.sp
 .include fixture.sp
@@ -28,17 +29,13 @@ xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
 set num_threads=1
 set numdgt=12
 
-* worst total over the codes, at the outputs and at the capacitors
-set worst = 0
-set worst_hold = 0
+* totals at the outputs and at the capacitors, one file a code
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
   noise v(outp,outn) vsp dec 20 1k 10meg
   echo "code $code onoise_total $&onoise_total"
-  if onoise_total > $worst
-    set worst = $&onoise_total
-  end
+  wrdata total{$code}.txt onoise_total
 
   * output density for the datasheet, from the spectrum plot before the totals
   setplot previous
@@ -47,21 +44,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   noise v(holdp,holdn) vsp dec 20 1k 10meg
   echo "code $code at the capacitors onoise_total $&onoise_total"
-  if onoise_total > $worst_hold
-    set worst_hold = $&onoise_total
-  end
-end
-if $worst > 0
-  let vn_uvrms = $worst * 1e6
-  print vn_uvrms
-else
-  echo "no integrated noise, vn_uvrms not printed"
-end
-if $worst_hold > 0
-  let vn_hold_uvrms = $worst_hold * 1e6
-  print vn_hold_uvrms
-else
-  echo "no integrated noise at the capacitors, vn_hold_uvrms not printed"
+  wrdata total_hold{$code}.txt onoise_total
 end
 .endc
 .end
