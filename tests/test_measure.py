@@ -544,10 +544,12 @@ TONE      = 100e3
 AMPLITUDE = 0.4
 
 
-def tone_record(third_db, fifth_db, periods=6, seed=5, lead=None):
+def tone_record(third_db, fifth_db, periods=6, seed=5, lead=None, second_db=None):
     time = uneven_grid(0.0, periods / TONE, 1 / (TONE * 1000), seed)
     phase = 2 * math.pi * TONE * time
     value = 0.9 + AMPLITUDE * np.sin(phase + 0.3)
+    if second_db is not None:
+        value += AMPLITUDE * 10 ** (second_db / 20) * np.sin(2 * phase - 0.7)
     if third_db is not None:
         value += AMPLITUDE * 10 ** (third_db / 20) * np.sin(3 * phase + 1.1)
     if fifth_db is not None:
@@ -575,6 +577,21 @@ def test_thd_third_doubled_alone():
     time, value = tone_record(-70 + 20 * math.log10(2), -80)
     expected = 20 * math.log10(math.sqrt(4e-7 + 1e-8))
     assert measure.thd_db(time, value, TONE, 4) == pytest.approx(expected, abs=0.3)
+
+
+def test_thd_second_harmonic_alone():
+    time, value = tone_record(None, None, second_db=-70)
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(-70, abs=0.3)
+
+    time, value = tone_record(None, None, second_db=-70 + 20 * math.log10(2))
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(-70 + 20 * math.log10(2), abs=0.3)
+
+
+def test_thd_second_with_third():
+    time, value = tone_record(-76, None, second_db=-70)
+    expected = 10 * math.log10(1e-7 + 10 ** -7.6)
+    assert measure.thd_db(time, value, TONE, 4) == pytest.approx(expected, abs=0.3)
+    assert measure.thd_db(time, value, TONE, 4, harmonics=2) == pytest.approx(-70, abs=0.3)
 
 
 def test_thd_pure_sine():
