@@ -808,7 +808,7 @@ def phase_margin(freq, gain, unstable_poles=0):
     freq, gain, index, fraction = _unity_crossing(freq, gain)
 
     # Unwrapped so that the first point lies within half a turn of the start
-    expected = -180.0 * unstable_poles
+    expected = -180.0 if unstable_poles else 0.0
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360.0 * math.floor((phase[0] - expected) / 360.0 + 0.5)
     lead = phase[0] - expected
