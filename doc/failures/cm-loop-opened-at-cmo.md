@@ -14,7 +14,9 @@ path, because the averaging resistors sit inside the OTA, on the driving
 side of that break.
 
 Fix: the bench keeps the cmo to cmi break and counts the open-loop
-right-half-plane pole. By the Nyquist criterion the locus must then circle
+right-half-plane pole. The count is the circuit's, stated in the bench and
+never read from the gain (design failure note "CMFB margin accepted a
+negated loop gain"). By the Nyquist criterion the locus must then circle
 -1 once counter-clockwise, which it does while it crosses the unit circle
 between -180 and 0 degrees, so the margin is again 180 plus the phase at
 the crossover. measure.phase_margin takes unstable_poles = 1 for this, and
