@@ -6,6 +6,8 @@ riecomp startup: power-up with the outputs at either rail, code 4
 * every node at 0 V. The second holds the outputs and sampling capacitors at
 * the supply through the ramp and releases them once the bias is up. The
 * ADC switches hold through the ramp and track from 100 ns after it.
+* Each run writes its outputs, capacitors and vocm to a file of its own,
+* and startup.py reads the figures from 4.5 to 5 us.
 
 .include ../spice/riecomp.sp
 .include fixture.sp
@@ -25,50 +27,20 @@ bfhn  holdn vdd i={gforce}*v(force)*(v(holdn)-v(vdd))
 
 .control
 set num_threads=1
-set numdgt=8
+
+* 17 significant digits give back each double exactly, so startup.py
+* forms the differences from the simulator's own values.
+set numdgt=16
 save vocm outp outn holdp holdn
 
 * from 0 V
 tran 5n 5u uic
-let last = length(time) - 1
-let error = abs((v(outp)[last] + v(outn)[last])/2 - v(vocm)[last])
-let track = abs(v(outp) - v(holdp))
-meas tran track_p max track from=4.5u to=5u
-let track = abs(v(outn) - v(holdn))
-meas tran track_n max track from=4.5u to=5u
-let vdiff_low_mv = 1000*(v(outp)[last] - v(outn)[last])
-set error_low = $&error
-set track_low = $&track_p
-if track_n > track_p
-  set track_low = $&track_n
-end
-print vdiff_low_mv
+wrdata startup_low.txt v(outp) v(outn) v(holdp) v(holdn) v(vocm)
 
 * from the supply
 alterparam force = 1
 reset
 tran 5n 5u uic
-let last = length(time) - 1
-let error = abs((v(outp)[last] + v(outn)[last])/2 - v(vocm)[last])
-let track = abs(v(outp) - v(holdp))
-meas tran track_p max track from=4.5u to=5u
-let track = abs(v(outn) - v(holdn))
-meas tran track_n max track from=4.5u to=5u
-let vdiff_high_mv = 1000*(v(outp)[last] - v(outn)[last])
-print vdiff_high_mv
-
-* worst of the two starts
-let vocm_error_mv = 1000*error
-if $error_low > error
-  let vocm_error_mv = 1000*$error_low
-end
-let track_error_mv = 1000*track_p
-if track_n > track_p
-  let track_error_mv = 1000*track_n
-end
-if $track_low > track_error_mv/1000
-  let track_error_mv = 1000*$track_low
-end
-print vocm_error_mv track_error_mv
+wrdata startup_high.txt v(outp) v(outn) v(holdp) v(holdn) v(vocm)
 .endc
 .end
