@@ -17,14 +17,15 @@ ENDING  = 1e-15          # s, largest distance of the last point from END
 
 
 def read_start(path):
-    """Figures of one start: (common-mode error, {side: tracking error},
-    differential output), each in volts at the end of the record or, for
-    tracking, its largest over the window."""
+    """(common-mode error, {side: tracking error}, differential output) of one
+    start in V. The tracking errors are the largest over the window, the
+    others are read at its end."""
     time, vectors = measure.read_vectors(path, VECTORS)
     if abs(time[-1] - END) > ENDING:
         raise measure.MeasureError(f"{path} ends at {time[-1]:g} s, not at {END:g} s")
 
     common = abs((vectors["outp"][-1] + vectors["outn"][-1]) / 2 - vectors["vocm"][-1])
+
     # The simulator's last point lies within rounding of END, on either side
     tracking = {side: measure.largest_difference(time, vectors[f"out{side}"], vectors[f"hold{side}"],
                                                  BEGIN, time[-1])
