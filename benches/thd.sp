@@ -2,6 +2,11 @@ riecomp thd: 1.6 Vpp differential output at 100 kHz, code 7
 * ----------------------------------------------------------------------------
 * thd.sp : harmonic distortion at full swing, code 7
 * ----------------------------------------------------------------------------
+* The source amplitude is set from the gain at 100 kHz, measured by an AC
+* analysis just before the transient, so that the outputs swing 1.6 Vpp
+* differential at every corner. The gain from the source is below 2,
+* because the 200 Ohm source adds to Rin, and moves with the resistor
+* corner. thd.py prints the swing it reads and fails outside 1.6 Vpp +-1 %.
 * The ADC switches hold for the first 10 ns and then track for the rest of
 * the run. The first period lets the stage and the start of the sine
 * settle, and thd.py takes the last two. The figure is the driver's, at its
@@ -15,7 +20,7 @@ riecomp thd: 1.6 Vpp differential output at 100 kHz, code 7
 .include fixture.sp
 
 .param vdd=1.8
-.param code=7 vsine=0.4 fsine=100k
+.param code=7 fsine=100k
 
 xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
 
@@ -28,6 +33,23 @@ xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
 .control
 set num_threads=1
 set numdgt=12
+
+* gain from the source at 100 kHz (fsine)
+* The operating point has the ADC switches in hold, where the AC run leaves
+* out the 2 pF. The loop gain at 100 kHz lies near -90 degrees, so the load
+* moves the closed-loop gain by far less than the swing's tolerance.
+alterparam vac = 1
+reset
+ac lin 1 100k 100k
+let source_gain = mag(v(outp) - v(outn))
+print source_gain
+let drive_v = 0.8 / source_gain
+print drive_v
+
+* full swing
+alterparam vac = 0
+alterparam vsine = $&drive_v
+reset
 save outp outn holdp holdn clk
 tran 5n 30u 0 5n
 wrdata thd.txt v(outp) v(outn) v(holdp) v(holdn) v(clk)
