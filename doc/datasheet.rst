@@ -109,6 +109,20 @@ The characteristics in section 4 hold under the conditions below.
      - 27 C, 1.8 V
      - 27 C, 1.8 V at each corner's process
 
+The gain is set by the ratio of Rf to the whole resistance in series with
+each input, so the source resistance counts. With a source resistance Rs
+per side, the differential gain from the source is about
+2 x 8 kOhm / (8 kOhm + Rs) times the loop's factor T/(1 + T), which is
+0.995 at tt (the step bench's gain of 1.9896 from the pins, over 2). From
+the 200 Ohm source of the benches the gain at 100 kHz is 1.9416 at tt and
+27 C, and 1.9322 to 1.9481 over the three corners and temperatures, because
+the resistor corner moves Rin. Each further 100 Ohm per side lowers the
+gain by 1.2 % (1.9182 at 300 Ohm, tt, 27 C). The 200 Ohm figures come from
+the AC analysis at the start of the thd bench (signoff sim at tt, ss_cold
+and ff_hot, commit 8b11f5c, extracted ota), the 300 Ohm figure from the
+same deck at tt and 27 C run again by hand with 300 Ohm sources, and the
+gain from the pins from the step bench at tt, commit e5b1fb4.
+
 4. Electrical characteristics
 =============================
 
