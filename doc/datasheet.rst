@@ -120,8 +120,9 @@ the resistor corner moves Rin. Each further 100 Ohm per side lowers the
 gain by 1.2 % (1.9182 at 300 Ohm, tt, 27 C). The 200 Ohm figures come from
 the AC analysis at the start of the thd bench (signoff sim at tt, ss_cold
 and ff_hot, commit 8b11f5c, extracted ota), the 300 Ohm figure from the
-same deck at tt and 27 C run again by hand with 300 Ohm sources, and the
-gain from the pins from the step bench at tt, commit e5b1fb4.
+same deck at tt and 27 C with 300 Ohm sources, run once outside the
+sign-off, and the gain from the pins from the step bench at tt, commit
+e5b1fb4.
 
 4. Electrical characteristics
 =============================

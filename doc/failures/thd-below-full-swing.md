@@ -3,8 +3,8 @@
 The thd bench drove the inputs with a fixed 0.4 V differential peak. The
 gain from the source is not 2 but about 1.94, because the 200 Ohm source
 adds to the 8 kOhm Rin, so the outputs swung 1.553 to 1.558 Vpp instead of
-the 1.6 Vpp at which the specification states THD. Third-order distortion
-grows with the square of the swing, so every THD figure read low. The worst
+the 1.6 Vpp at which the specification states THD. Distortion rises with
+the swing, so every THD figure read low. The worst
 point, ss_cold at 85 C, was reported as -74.34 dB (sign-off run of commit
 8092329).
 
@@ -35,6 +35,6 @@ at 1.6 Vpp are as follows (`--at vocm=...`, same commit, outside CI).
 | 0.9773 V | -74.33 dB | -69.21 dB | -65.45 dB |
 
 With vocm 77.3 mV high, 85 C misses the specification's -66 dB by 0.55 dB,
-where the figure below full swing had shown -66.6 dB. This case is not a
+where the figure taken below full swing (riecomp, section 2) was -66.6 dB. This case is not a
 row of the sign-off, and stays open for the output common-mode accuracy and
 headroom work (riecomp architecture, section 5).
