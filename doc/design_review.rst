@@ -333,17 +333,18 @@ note under doc/failures.
      - Under mismatch the output common mode leaves vocm by 24.2 mV sigma
        (mean -4.8 mV, worst sample -77.3 mV of 50 at tt), from the
        current-ratio errors between the stage-1 tail, the split tails and
-       the load mirror across the degenerated error pair. With vocm moved
-       down by 77.3 mV, THD at ss_cold reads -80.2 dB at worst; moved up
-       by the same amount, -66.6 dB at 85 C, 0.6 dB inside the limit and
-       outside the stretch row.
-     - moderate
-     - Not mended in this round: no row is missed. The margin upward is
-       the stage-2 PMOS's VSD at 1.62 V. Larger current-source areas or
-       more error-pair gm (within the cmfb_crossover row) would cut the
-       sigma.
-     - offset run with 50 samples (benches/offset_summary.py); thd bench
-       at ss_cold with vocm at 0.8227 V and 0.9773 V
+       the load mirror across the degenerated error pair. At a measured
+       1.6 Vpp (thd bench at ss_cold, commit 8b11f5c, extracted ota), THD
+       with vocm moved down by 77.3 mV is -79.27 dB at worst; moved up by
+       the same amount it is -65.45 dB at 85 C, past the -66 dB limit. The
+       first statement of this case (-66.6 dB, within the limit) came from
+       the thd bench's 1.553 Vpp swing (H1).
+     - serious
+     - Not mended yet: the margin upward is the stage-2 PMOS's VSD at
+       1.62 V, and the error is the common-mode accuracy of D1.
+     - open (signoff/pending, cm_accuracy); offset run with 50 samples
+       (benches/offset_summary.py); thd bench at ss_cold with vocm at
+       0.8227 V and 0.9773 V
    * - F15
      - The loop gain shows no left-half-plane zero from Rz. With its gate,
        Rz (about 1.7 kOhm) nearly equals 1/gm5 (about 1.4 kOhm), and the
