@@ -29,33 +29,60 @@ TONE_CYCLES         = 163       # odd, so no two samples share a phase
 TONE_AMPLITUDE      = 0.8       # V differential peak, 1.6 Vpp at the outputs
 NOISE_SEED          = 1
 
-LOOP_FIT_FLOOR      = 0.3       # lowest |T| fitted, about 2.5 fu
-SLEW_WINDOW         = (0.3, 0.7)
-RELEASE_LIMIT       = 0.3       # V differential, bracket of the release fit
-OVERSHOOT_SCALE     = 1e-3      # fraction, overshoot residual's unit in the fit
+LOOP_FIT_FLOOR      = 0.1       # lowest |T| fitted, about 10 fu
+LOOP_FIT_RESIDUAL   = 0.02      # largest RMS error of the fit, nepers and radians
+LOOP_FIT_REACH      = 30        # poles and zero resolved up to this times the band's end
 RECORD_LENGTHENINGS = 2
 SOLVER_STEP         = 0.1e-9    # s, largest step of the time-domain model
 SOLVER_TOLERANCE    = 1e-8
+
+# open-loop slewing record (open_loop.sp)
+OPEN_SETTLE         = 15e-9     # s after the drive's edge before the slope is read
+OPEN_TAIL           = 5e-9      # s before the release where the slope stops
+OPEN_JUMP           = 25e-9     # s after the release where the jump is read
+SLEW_RANGE          = (0.3, 3.0)    # slew rate searched, times the record's slope
+RELEASE_RANGE       = 0.5       # V differential, release searched either side of 0
+OPEN_ROUNDS         = 6
 
 
 # ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
-# T(s) = T0 (1 + s tz) / ((1 + s/p1) (1 + s/p2))
-# tz is signed: a positive tz is the left-half-plane zero that Rz sets, a
-# negative one stands for the right-half-plane feedthrough and the excess
-# phase of the poles above p2, which the fit lumps into the same term.
+# T(s) = T0 (1 + s tz) / ((1 + s/p1) (1 + s/p2) (1 + s/pf))
+# The OTA's gain holds p1, p2 and tz. tz is signed: a positive tz is the
+# left-half-plane zero that Rz sets, a negative one the right-half-plane
+# feedthrough of Cc, into which the fit also lumps the OTA's poles above p2.
+# pf is the feedback network's pole at the input pins, (200 + Rin) || Rf
+# with the pair's and the wiring's capacitance, from the network's own
+# transfer.
 
 @dataclasses.dataclass(frozen=True)
 class LoopGain:
-    t0: float    # DC loop gain
-    p1: float    # rad/s
-    p2: float    # rad/s
-    tz: float    # s
+    t0: float               # DC loop gain
+    p1: float               # rad/s
+    p2: float               # rad/s
+    tz: float               # s
+    pf: float = math.inf    # rad/s
+
+    def poles(self):
+        return (self.p1, self.p2, self.pf)
 
     def __call__(self, s):
         s = np.asarray(s, dtype=complex)
-        return self.t0 * (1 + s * self.tz) / ((1 + s / self.p1) * (1 + s / self.p2))
+        value = self.t0 * (1 + s * self.tz)
+        for pole in self.poles():
+            value = value / (1 + s / pole)
+        return value
+
+    def log(self, omega):
+        """ln T(j omega) with a continuous phase that starts at 0."""
+        omega = np.asarray(omega, dtype=float)
+        magnitude = math.log(self.t0) + 0.5 * np.log1p((omega * self.tz) ** 2)
+        phase = np.arctan(omega * self.tz)
+        for pole in self.poles():
+            magnitude = magnitude - 0.5 * np.log1p((omega / pole) ** 2)
+            phase = phase - np.arctan(omega / pole)
+        return magnitude + 1j * phase
 
     @property
     def gain_bandwidth(self):
@@ -63,9 +90,59 @@ class LoopGain:
         return self.t0 * self.p1
 
 
-def fit_loop_gain(freq, gain, floor=LOOP_FIT_FLOOR):
-    """Fit T0, p1, p2 and tz to a loop gain from its lowest frequency down
-    to |T| = floor, on the complex logarithm (gain in nepers, phase in
+def _continuous_log(gain):
+    return np.log(np.abs(gain)) + 1j * np.unwrap(np.angle(gain))
+
+
+def fit_feedback(freq, transfer, end):
+    """beta0 and pf of the feedback network's transfer from the outputs to
+    the input pins, v(sump, sumn) / v(outp, outn), fitted up to end Hz."""
+    freq, transfer = measure._record(freq, transfer, 8, "freq", "transfer", complex)
+    end = measure._scalar(end, "end")
+    if freq[0] <= 0:
+        raise MeasureError(f"freq must be positive, not {freq[0]:g}")
+    if np.any(transfer == 0):
+        raise MeasureError("the feedback transfer is zero at some frequency")
+    band = freq <= end
+    if np.count_nonzero(band) < 8:
+        raise MeasureError(f"fewer than 8 points of the feedback transfer lie below {end:g} Hz")
+    if not 0 < abs(transfer[0]) < 1:
+        raise MeasureError(f"the feedback transfer is {abs(transfer[0]):g} at DC, not a divider")
+    omega = 2 * np.pi * freq[band]
+    sign = 1.0 if transfer[0].real > 0 else -1.0
+    if abs(np.angle(transfer[0] / sign)) > 0.1:
+        raise MeasureError("the feedback transfer is neither in phase nor in antiphase at its lowest frequency")
+    target = _continuous_log(transfer[band] / sign)
+
+    def residual(x):
+        error = x[0] - np.log1p(1j * omega / math.exp(x[1])) - target
+        return np.concatenate((error.real, error.imag))
+
+    start = [math.log(abs(transfer[0])), math.log(10 * omega[-1])]
+    result = scipy.optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    rms = math.sqrt(np.mean(residual(result.x) ** 2))
+    beta, pole = math.exp(result.x[0]), math.exp(result.x[1])
+    if not result.success or rms > LOOP_FIT_RESIDUAL:
+        raise MeasureError(f"the feedback transfer is no single pole up to {end:g} Hz (RMS error {rms:.3g})")
+    if pole > LOOP_FIT_REACH * omega[-1]:
+        raise MeasureError(f"the feedback pole ({pole:g} rad/s) lies beyond {LOOP_FIT_REACH} times"
+                           " the fitted band's end, where the data can't place it")
+    return beta, pole
+
+
+def band_end(freq, gain, floor=LOOP_FIT_FLOOR):
+    """Last frequency above |T| = floor, where the loop-gain fit ends."""
+    freq, gain = measure._record(freq, gain, 2, "freq", "gain", complex)
+    below = np.flatnonzero(np.abs(gain) < floor)
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"|gain| does not fall below {floor:g} inside the record")
+    return float(freq[below[0] - 1])
+
+
+def fit_loop_gain(freq, gain, feedback_pole=math.inf, floor=LOOP_FIT_FLOOR):
+    """Fit T0, p1, p2 and tz to a loop gain from its lowest frequency
+    down to |T| = floor, with the feedback pole given, on the complex
+    logarithm with the phase unwrapped from DC (gain in nepers, phase in
     radians)."""
     freq, gain = measure._record(freq, gain, 8, "freq", "gain", complex)
     floor = measure._scalar(floor, "floor")
@@ -75,35 +152,47 @@ def fit_loop_gain(freq, gain, floor=LOOP_FIT_FLOOR):
         raise MeasureError(f"floor must lie between 0 and 1, not {floor:g}")
     if np.any(gain == 0):
         raise MeasureError("gain is zero at some frequency")
+    if abs(np.angle(gain[0])) > math.pi / 4:
+        raise MeasureError(
+            f"the loop gain's phase is {math.degrees(np.angle(gain[0])):.0f} deg at its lowest"
+            " frequency; a loop of the right sign starts near 0")
     unity = measure.crossover(freq, gain)
 
     # fitted band, ended at the first point below floor
     below = np.flatnonzero(np.abs(gain) < floor)
     if below.size == 0:
         raise MeasureError(f"|gain| never falls below {floor:g}, the band has no end")
-    band = slice(0, int(below[0]))
-    if below[0] < 8:
+    if below[0] < 10:
         raise MeasureError(f"only {below[0]} points lie above |gain| = {floor:g}")
-    s = 2j * np.pi * freq[band]
-    target = np.log(gain[band])
-    if np.any(np.abs(np.angle(gain[band])) > 0.99 * np.pi):
-        raise MeasureError("the loop gain's phase passes 180 degrees inside the fitted band")
+    band = slice(0, int(below[0]))
+    omega = 2 * np.pi * freq[band]
+    target = _continuous_log(gain[band])
+    if not feedback_pole > 0:
+        raise MeasureError(f"the feedback pole must be positive, not {feedback_pole:g}")
+
+    def build(x):
+        return LoopGain(math.exp(x[0]), math.exp(x[1]), math.exp(x[2]), x[3] * 1e-9, feedback_pole)
 
     def residual(x):
-        loop = LoopGain(math.exp(x[0]), math.exp(x[1]), math.exp(x[2]), x[3] * 1e-9)
-        error = np.log(loop(s)) - target
+        error = build(x).log(omega) - target
         return np.concatenate((error.real, error.imag))
 
     t0 = abs(gain[0])
-    omega = 2 * np.pi * unity
-    start = [math.log(t0), math.log(omega / t0), math.log(3 * omega), 0.0]
+    crossing = 2 * np.pi * unity
+    start = [math.log(t0), math.log(crossing / t0), math.log(3 * crossing), 0.0]
     result = scipy.optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise MeasureError(f"the loop-gain fit did not converge: {result.message}")
-    loop = LoopGain(math.exp(result.x[0]), math.exp(result.x[1]), math.exp(result.x[2]),
-                    result.x[3] * 1e-9)
-    if not loop.p1 < loop.p2:
-        raise MeasureError(f"the fitted poles are not split: p1 {loop.p1:g}, p2 {loop.p2:g} rad/s")
+    loop = build(result.x)
+
+    # range of the fit
+    rms = math.sqrt(np.mean(residual(result.x) ** 2))
+    if rms > LOOP_FIT_RESIDUAL:
+        raise MeasureError(f"the loop-gain fit leaves an RMS error of {rms:.3g}, over {LOOP_FIT_RESIDUAL}")
+    if not loop.p1 < crossing < loop.p2:
+        raise MeasureError(
+            f"the fitted poles do not straddle the crossover: p1 {loop.p1:g}, fu {crossing:g},"
+            f" p2 {loop.p2:g} rad/s")
     return loop
 
 
@@ -172,22 +261,24 @@ def harmonic_distortion_db(transfer, amplitude):
 # ----------------------------------------------------------------------------
 # Large-signal step
 # ----------------------------------------------------------------------------
-# Differential, referred to the output:
-#   e      = G x(t) - vo                  G = a1 (1 + T0) / T0
-#   u      = wT e / SR                    wT = T0 p1, SR = I_tail / Cc
+# Differential, referred to the output, with wT = T0 p1:
 #   dvc/dt = SR tanh(u) - p1 vc           Miller capacitor, lossy by p1
-#   w      = vc + tz dvc/dt + vr h(u)     plus the Miller current times Rz
+#   w      = vc + tz dvc/dt + vr h(u)
 #   dvo/dt = p2 (w - vo)
-# The pair's tanh characteristic limits the current into Cc to the tail's.
-# tz dvc/dt is the drop across Rz that the loop gain shows. h(u) =
-# tanh(u) (1 - sech(u)) is zero to third order about u = 0 and tends to
-# sign(u) while the pair is steered, so vr is the offset between output and
-# capacitor held while slewing and released when slewing ends, without
-# changing T(s).
+#   dep/dt = pf (e - ep)                  error at the input pins
+#   u      = wT ep / SR
+# With the loop closed, e = G x(t) - vo and G = a1 (1 + T0) / T0, and the
+# summing nodes' pole pf filters source and feedback alike. With the loop
+# opened at the input pins, ep = vid / beta0 at once. The
+# pair's tanh limits the current into Cc. h(u) = tanh(u) (1 - sech(u)) is
+# zero to third order about u = 0 and tends to sign(u) while the pair is
+# steered, so vr is the offset between output and capacitor beyond the
+# linear terms, held while slewing and released when slewing ends, without
+# changing T(s). A negative vr is a lag.
 
 @dataclasses.dataclass(frozen=True)
 class Slewing:
-    rate: float       # V/s differential, I_tail / Cc
+    rate: float       # V/s differential, SR
     release: float    # V differential, vr
 
 
@@ -209,57 +300,77 @@ class StepInput:
         return self.start + (self.end - self.start) * fraction
 
 
-def step_response(loop, slewing, gain, stimulus, points=None):
-    """Time and differential output of the model for a source step."""
-    if slewing.rate <= 0:
+def _respond(loop, slewing, error, stop, state, grid, filtered):
+    """Integrates the model from state [vc, vo, ep]. error(t, vo) is the
+    error that the input pins see, through the summing node's pole pf when
+    filtered, at once when not."""
+    if not slewing.rate > 0:
         raise MeasureError(f"the slew rate must be positive, not {slewing.rate:g}")
     omega = loop.gain_bandwidth
-    ideal = gain * (1 + loop.t0) / loop.t0
+    filtered = filtered and math.isfinite(loop.pf)
 
-    def drive(t, vo):
-        u = omega * (ideal * stimulus(t) - vo) / slewing.rate
+    def derivative(t, values):
+        vc, vo, ep = (float(value) for value in values)
+        if filtered:
+            follow = loop.pf * (error(t, vo) - ep)
+        else:
+            ep, follow = error(t, vo), 0.0
+        u = omega * ep / slewing.rate
         steered = math.tanh(u)
-        return slewing.rate * steered, steered * (1 - 1 / math.cosh(min(abs(u), 700.0)))
-
-    def derivative(t, state):
-        vc, vo = float(state[0]), float(state[1])
-        current, shape = drive(t, vo)
-        charge = current - loop.p1 * vc
+        shape = steered * (1 - 1 / math.cosh(min(abs(u), 700.0)))
+        charge = slewing.rate * steered - loop.p1 * vc
         target = vc + loop.tz * charge + slewing.release * shape
-        return [charge, loop.p2 * (target - vo)]
+        return [charge, loop.p2 * (target - vo), follow]
 
-    # operating point before the step
-    def balance(vo):
-        current, shape = drive(0.0, vo)
-        return current / loop.p1 + slewing.release * shape - vo
-    level = ideal * stimulus(0.0)
-    span = abs(level) + 2 * abs(slewing.release) + 1.0
-    vo0 = scipy.optimize.brentq(balance, level - span, level + span, xtol=1e-15)
-    vc0 = drive(0.0, vo0)[0] / loop.p1
-
-    points = points or int(round(stimulus.stop / 0.01e-9)) + 1
-    grid = np.linspace(0.0, stimulus.stop, points)
     solution = scipy.integrate.solve_ivp(
-        derivative, (0.0, stimulus.stop), [vc0, vo0], t_eval=grid, method="LSODA",
+        derivative, (0.0, stop), state, t_eval=grid, method="LSODA",
         rtol=SOLVER_TOLERANCE, atol=SOLVER_TOLERANCE * 1e-2, max_step=SOLVER_STEP)
     if not solution.success:
         raise MeasureError(f"the step model did not integrate: {solution.message}")
-    return solution.t, solution.y[1]
+    return solution.y[1]
 
 
-def step_shape(loop, slewing, gain, stimulus):
-    """Overshoot and mid-step slope of the model over the stimulus's record,
-    read as the transistors' step is read."""
-    time, output = step_response(loop, slewing, gain, stimulus)
-    initial = output[0]
-    expected = gain * stimulus(stimulus.stop)
-    final, _ = measure._final_level(time, output)
-    if abs(final - expected) > 0.01 * abs(expected - initial):
-        raise MeasureError(
-            f"the model ends its record at {final:.4g} V, short of {expected:.4g} V;"
-            f" a slew rate of {slewing.rate:g} V/s is too slow for it")
-    rise = measure.overshoot(time, output, stimulus.time, initial=initial)
-    return rise, mid_slope(time, output, stimulus.time, initial)
+def step_response(loop, slewing, gain, stimulus, points=None):
+    """Time and differential output of the closed stage for a source step."""
+    ideal = gain * (1 + loop.t0) / loop.t0
+    omega = loop.gain_bandwidth
+
+    def error(t, vo):
+        return ideal * stimulus(t) - vo
+
+    def drive(vo):
+        u = omega * error(0.0, vo) / slewing.rate
+        return slewing.rate * math.tanh(u), float(release_shape(u))
+
+    # operating point before the step
+    def balance(vo):
+        current, shape = drive(vo)
+        return current / loop.p1 + slewing.release * shape - vo
+    if not slewing.rate > 0:
+        raise MeasureError(f"the slew rate must be positive, not {slewing.rate:g}")
+    level = ideal * stimulus(0.0)
+    span = abs(level) + 2 * abs(slewing.release) + 1.0
+    vo0 = scipy.optimize.brentq(balance, level - span, level + span, xtol=1e-15)
+    vc0 = drive(vo0)[0] / loop.p1
+
+    points = points or int(round(stimulus.stop / 0.01e-9)) + 1
+    grid = np.linspace(0.0, stimulus.stop, points)
+    return grid, _respond(loop, slewing, error, stimulus.stop, [vc0, vo0, error(0.0, vo0)], grid, True)
+
+
+def open_response(loop, slewing, beta, time, drive):
+    """Differential output of the OTA opened at its input pins, for a
+    differential pin voltage drive(t) sampled on time (from 0 at rest)."""
+    time, drive = measure._record(time, drive, 3, "time", "drive")
+    beta = measure._scalar(beta, "beta")
+    if not 0 < beta < 1:
+        raise MeasureError(f"beta must lie between 0 and 1, not {beta:g}")
+    if time[0] != 0 or drive[0] != 0:
+        raise MeasureError("the open-loop drive must start at rest at time 0")
+
+    def error(t, vo):
+        return np.interp(t, time, drive) / beta
+    return _respond(loop, slewing, error, time[-1], [0.0, 0.0, 0.0], time, False)
 
 
 def settling(loop, slewing, gain, stimulus):
@@ -283,86 +394,83 @@ def settling(loop, slewing, gain, stimulus):
         return settle, measure.overshoot(time, output, longer.time, initial=initial)
 
 
-def mid_slope(time, output, start, initial, window=SLEW_WINDOW):
-    """Mean slope between the crossings of two fractions of a step."""
-    time, output = measure._record(time, output, 3)
-    final, _ = measure._final_level(time, output)
-    step = final - initial
-    if step == 0:
-        raise MeasureError("the step has no size")
-    fraction = (output - initial) / step
-    after = time >= start
-    crossings = []
-    for level in window:
-        index = np.flatnonzero(after[:-1] & (fraction[:-1] < level) & (fraction[1:] >= level))
-        if index.size == 0:
-            raise MeasureError(f"the step never crosses {level:.0%} of its size")
-        i = int(index[0])
-        part = (level - fraction[i]) / (fraction[i + 1] - fraction[i])
-        crossings.append(time[i] + part * (time[i + 1] - time[i]))
-    return float((window[1] - window[0]) * step / (crossings[1] - crossings[0]))
+# ----------------------------------------------------------------------------
+# Slew rate and release from the open-loop record
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class OpenRecord:
+    time: np.ndarray      # s, from 0 at rest
+    drive: np.ndarray     # V differential at the input pins, 0 at rest
+    output: np.ndarray    # V differential at the outputs, 0 at rest
+    slew: tuple           # s, start and end of the slewing drive
+    release: float        # s, start of the drive's edge back to rest
 
 
-def fit_slewing(loop, gain, stimulus, slope, overshoot):
-    """Slew rate and release offset that give the transistors' mid-step
-    slope and overshoot."""
-    slope = measure._scalar(slope, "slope")
-    overshoot = measure._scalar(overshoot, "overshoot")
+def open_record(time, pin_p, pin_n, out_p, out_n, slew, release):
+    """An open-loop record referred to its resting levels at time 0."""
+    time, pin_p = measure._record(time, pin_p, 10, "time", "pin_p")
+    for name, values in (("pin_n", pin_n), ("out_p", out_p), ("out_n", out_n)):
+        measure._record(time, values, 10, "time", name)
+    slew = tuple(measure._scalar(value, "slew") for value in slew)
+    release = measure._scalar(release, "release")
+    if time[0] != 0:
+        raise MeasureError(f"the open-loop record starts at {time[0]:g} s, not 0")
+    if not (0 < slew[0] < slew[1] <= release and release + OPEN_JUMP <= time[-1]):
+        raise MeasureError(
+            f"the slewing window {slew[0]:g} to {slew[1]:g} s and the release at {release:g} s"
+            f" do not fit a record of {time[-1]:g} s")
+    drive = np.asarray(pin_p, dtype=float) - np.asarray(pin_n, dtype=float)
+    output = np.asarray(out_p, dtype=float) - np.asarray(out_n, dtype=float)
+    return OpenRecord(time, drive - drive[0], output - output[0], slew, release)
+
+
+def open_figures(time, output, slew, release):
+    """Slope while slewing (least squares over the window) and the jump of
+    the output from the release to OPEN_JUMP after it."""
+    window = (time >= slew[0]) & (time <= slew[1])
+    if np.count_nonzero(window) < 5:
+        raise MeasureError("the slewing window holds fewer than 5 points")
+    slope = np.polyfit(time[window], output[window], 1)[0]
+    jump = np.interp(release + OPEN_JUMP, time, output) - np.interp(release, time, output)
+    return float(slope), float(jump)
+
+
+def fit_open_loop(loop, beta, record):
+    """Slew rate and release that give the open-loop record's slope while
+    slewing and its jump at the release."""
+    slope, jump = open_figures(record.time, record.output, record.slew, record.release)
     if slope == 0:
-        raise MeasureError("the transistors' step has no slope")
-    if overshoot < 0:
-        raise MeasureError(f"overshoot must not be negative, not {overshoot:g}")
+        raise MeasureError("the open-loop record has no slope while slewing")
+
+    def model_figures(rate, release):
+        trial = Slewing(rate, release)
+        output = open_response(loop, trial, beta, record.time, record.drive)
+        return open_figures(record.time, output, record.slew, record.release)
+
+    def solve(function, low, high, what):
+        ends = function(low), function(high)
+        if ends[0] * ends[1] > 0:
+            raise MeasureError(f"no {what} between {low:g} and {high:g} matches the open-loop record")
+        return scipy.optimize.brentq(function, low, high, xtol=1e-7 * max(abs(low), abs(high)))
+
+    # The slope depends little on the release, which only shifts the output
+    # while the pair is steered, so each is solved in turn until the slope
+    # holds with the release solved.
     target = abs(slope)
-
-    def errors(x):
-        trial = Slewing(target * math.exp(x[0]), x[1] * RELEASE_LIMIT)
-        rise, trial_slope = step_shape(loop, trial, gain, stimulus)
-        return [abs(trial_slope) / target - 1, (rise - overshoot) / OVERSHOOT_SCALE]
-
-    def slope_error(logarithm):
-        try:
-            return errors([logarithm, 0.0])[0]
-        except MeasureError:
-            return -1.0  # too slow to finish the step in the record
-
-    def overshoot_error(release, logarithm):
-        return errors([logarithm, release])[1]
-
-    # slope alone first, which the release barely moves, then the release,
-    # then both together from there
-    low, high = math.log(0.3), math.log(3.0)
-    if slope_error(low) * slope_error(high) > 0:
-        raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
-    rate = scipy.optimize.brentq(slope_error, low, high, xtol=1e-4)
-    ends = overshoot_error(-1, rate), overshoot_error(1, rate)
-    if ends[0] * ends[1] > 0:
-        # The transistors' overshoot lies outside what any release within
-        # the limit gives (a stage that slews for most of the step). The
-        # release stays at the nearer bound and only the slope is matched,
-        # so the model's overshoot, printed beside the transistors', differs.
-        bound = -1.0 if abs(ends[0]) < abs(ends[1]) else 1.0
-
-        def bounded_slope_error(logarithm):
-            try:
-                return errors([logarithm, bound])[0]
-            except MeasureError:
-                return -1.0
-
-        if bounded_slope_error(low) * bounded_slope_error(high) > 0:
-            raise MeasureError(f"no slew rate gives the transistors' slope of {target:g} V/s")
-        rate = scipy.optimize.brentq(bounded_slope_error, low, high, xtol=1e-7)
-        return Slewing(float(target * math.exp(rate)), bound * RELEASE_LIMIT)
-    release = scipy.optimize.brentq(overshoot_error, -1, 1, args=(rate,), xtol=1e-4)
-
-    solution, _, status, message = scipy.optimize.fsolve(
-        errors, [rate, release], xtol=1e-7, full_output=True)
-    residual = errors(solution)
-    if status != 1 or abs(residual[0]) > 1e-4 or abs(residual[1]) > 1e-3:
-        raise MeasureError(f"no slew rate and release give the slope {target:g} V/s and"
-                           f" the overshoot {overshoot:.3%}: {message.strip()}")
-    if abs(solution[1]) > 1:
-        raise MeasureError(f"the release {solution[1] * RELEASE_LIMIT:g} V lies beyond {RELEASE_LIMIT} V")
-    return Slewing(float(target * math.exp(solution[0])), float(solution[1] * RELEASE_LIMIT))
+    release = 0.0
+    for _ in range(OPEN_ROUNDS):
+        rate = solve(lambda rate: abs(model_figures(rate, release)[0]) / target - 1,
+                     SLEW_RANGE[0] * target, SLEW_RANGE[1] * target, "slew rate")
+        release = solve(lambda release: model_figures(rate, release)[1] - jump,
+                        -RELEASE_RANGE, RELEASE_RANGE, "release")
+        check = model_figures(rate, release)[0]
+        if abs(abs(check) / target - 1) <= 1e-4:
+            break
+    else:
+        raise MeasureError(f"with the release solved, the model's slope is {check:g} V/s,"
+                           f" not the record's {slope:g} V/s, after {OPEN_ROUNDS} rounds")
+    return Slewing(float(rate), float(release)), slope, jump
 
 
 # ----------------------------------------------------------------------------
