@@ -201,24 +201,27 @@ def noise_density(runs, out, temp=85):
 
 
 def model_against_transistors(runs, out):
-    figure, (settling, overshoot) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    figure, (large, small, overshoot) = plt.subplots(3, 1, figsize=(6.4, 7.0), sharex=True)
     labels, positions = [], []
     for index, (corner, temp) in enumerate((c, t) for c in CORNERS for t in TEMPS):
         log = folder(runs, "model", corner, temp) / "command.log"
         labels.append(f"{corner}\n{temp} C")
         positions.append(index)
-        settling.bar(index - 0.2, printed(log, "transistor_settle_ns"), 0.4, color="tab:blue",
+        for axis, prefix in ((large, ""), (small, "small_")):
+            axis.bar(index - 0.2, printed(log, f"{prefix}transistor_settle_ns"), 0.4, color="tab:blue",
                      label="transistors" if index == 0 else None)
-        settling.bar(index + 0.2, printed(log, "settle_ns"), 0.4, color="tab:orange",
+            axis.bar(index + 0.2, printed(log, f"{prefix}settle_ns"), 0.4, color="tab:orange",
                      label="model" if index == 0 else None)
         overshoot.bar(index - 0.2, printed(log, "overshoot_pct"), 0.4, color="tab:blue")
         overshoot.bar(index + 0.2, printed(log, "model_overshoot_pct"), 0.4, color="tab:orange")
-    settling.set_ylabel("settling to 0.1 %, ns")
-    overshoot.set_ylabel("overshoot, %")
+    large.set_ylabel("0.8 V step,\nsettling, ns")
+    small.set_ylabel("100 mV step,\nsettling, ns")
+    overshoot.set_ylabel("0.8 V step,\novershoot, %")
+    overshoot.axhline(0.1, color="gray", linewidth=0.8)
     overshoot.set_xticks(positions, labels, fontsize=7)
-    settling.legend()
-    settling.set_title("0.8 V step at the trimmed code: model against the transistors")
-    for axis in (settling, overshoot):
+    large.legend()
+    large.set_title("Settling to 0.1 % at the trimmed code: model against the transistors")
+    for axis in (large, small, overshoot):
         axis.grid(True, axis="y", alpha=0.3)
     save(figure, out / "model.png")
 

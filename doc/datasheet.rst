@@ -141,10 +141,46 @@ although the core is extracted.
 Under mismatch the output common mode moves as well. In 50 fixed-seed
 samples at tt (`signoff sim signoff/riecomp.toml offset --corner tt
 --samples 50` at commit 70e5388, extracted ota) its error from vocm has a
-mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of -77.3 mV. THD at
-ss_cold stays at -80.2 dB or better with vocm 77.3 mV low, and reads
--66.6 dB at 85 C with vocm 77.3 mV high, within the -66 dB limit but with
-little margin, because the stage-2 PMOS runs short of source-drain voltage.
+mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of -77.3 mV.
+
+The thd bench was run at ss_cold with vocm at 0.9 V and moved by the worst
+error either way (`signoff sim signoff/riecomp.toml thd --corner ss_cold
+--at vocm=0.8227`, and 0.9773 V likewise, on a clone of commit 6614d7a with
+the extracted ota). Every point drives the outputs to a measured 1.6 Vpp,
+which thd.py prints as output_vpp. The 0.9 V row is the same command
+without --at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 30
+
+   * - vocm
+     - THD -40 C
+     - 27 C
+     - 85 C
+     - output_vpp
+   * - 0.9 V
+     - -81.45 dB
+     - -76.96 dB
+     - -73.30 dB
+     - 1.5993 to 1.5997 V
+   * - 0.8227 V (worst sample)
+     - -85.98 dB
+     - -82.45 dB
+     - -79.27 dB
+     - 1.5997 to 1.5998 V
+   * - 0.9773 V (the same error upward)
+     - -74.33 dB
+     - -69.21 dB
+     - -65.45 dB
+     - 1.5982 to 1.5993 V
+
+With the worst sample's error, 1.6 Vpp still fits at 1.62 V and THD is
+-79.27 dB at worst. An error of the same size upward misses the -66 dB
+limit at 85 C by 0.55 dB, and the -72 dB stretch row at 27 and 85 C. The
+margin upward is the stage-2 PMOS's source-drain voltage. No row of the
+sign-off runs this case, and it stays open under cm_accuracy in
+signoff/pending (design review, finding F14).
 
 The 0.8 V step settles without ringing at typical and at the slowest corner
 of the step bench.
@@ -343,152 +379,170 @@ signoff run of the ota configuration named in section 4.
 ========
 
 The error and noise model (riecomp/model.py) describes the closed stage by
-its differential output. The input pair steers its tail current into the
-Miller capacitor through a tanh characteristic, and the second stage
-follows with one pole:
+its differential output. The summing nodes filter the difference between
+the source and the output with their own pole, the input pair steers its
+tail current into the Miller capacitor through a tanh characteristic, and
+the second stage follows with one pole:
 
 ::
 
    e      = G x(t) - vo                  G = a1 (1 + T0) / T0
-   u      = wT e / SR                    wT = T0 p1
+   dep/dt = pf (e - ep)                  error at the input pins
+   u      = wT ep / SR                   wT = T0 p1
    dvc/dt = SR tanh(u) - p1 vc
    w      = vc + tz dvc/dt + vr h(u)     h(u) = tanh(u) (1 - sech(u))
    dvo/dt = p2 (w - vo)
 
 At rest this is the loop gain T(s) = T0 (1 + s tz) / ((1 + s/p1)
-(1 + s/p2)), fitted to each corner's loop gain. SR and the release term vr
-are fitted together to the transistors' 0.8 V step (mid-step slope and
-overshoot), so the settling time is a prediction. The fitted vr is a lag
-of 36 to 46 mV a side. Distortion comes from a cubic fitted to a DC sweep
-of the closed stage, raised at each harmonic by the fall of the loop gain.
-Noise comes from the .noise density at the sampling capacitors, from 10 Hz
-to 10 GHz, folded to half of the stated 1 MS/s sample rate (a 12-bit SAR
-converter that tracks for 250 ns in a 1 us period). The SNDR record has
-16384 points and a 1.6 Vpp tone on the coherent bin nearest 10 kHz
-(9.95 kHz).
+(1 + s/p2) (1 + s/pf)). Every parameter comes from a block simulation at
+the point, none from a closed-loop step. beta0 and pf come from the
+feedback network's AC transfer, T0, p1, p2 and tz from the loop gain with
+pf held, SR and vr from a transient of the OTA opened at its input pins
+with the feedback network and ADC load in place, the cubic from a DC sweep
+of the closed stage, and the noise from .noise at the sampling capacitors,
+folded to half of the stated 1 MS/s sample rate (a 12-bit SAR converter
+that tracks for 250 ns in a 1 us period). The SNDR record has 16384 points
+and a 1.6 Vpp tone on the coherent bin nearest 10 kHz (9.95 kHz).
 
-The model settles slightly later than the transistors at every corner and
-temperature.
+The settling of both steps is therefore a prediction. The 100 mV step
+through mid-rail agrees within 1.4 to 6.5 % at every corner and
+temperature. The 0.8 V step misses the 15 % of model_settling and
+model_settling_range at 27 C at every corner (19.3 to 22.5 %), because the
+model overshoots by 0.06 to 0.10 % where the transistors overshoot by 0.19
+to 0.23 % and settle only when that peak decays into the 0.1 % band. These
+rows stay open in signoff/pending. The document "riecomp error and noise
+model" gives the parameters of every point.
 
 .. image:: plots/model.png
 
-The model's fitted parameters and predictions at every corner and
-temperature, from the signoff run that .ci/run made on a clean clone of commit 8092329, are below. A negative zero frequency is an
-effective right-half-plane zero (design review, finding F15).
+The model's predictions at every corner and temperature, from `signoff sim
+signoff/riecomp.toml model --corner C` at commit 14d2e5e on the extracted
+ota, are below. The lag a side is the output's distance behind the Miller
+capacitor while the pair slews.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 6 6 9 10 9 9 10 10 9 9
+   :widths: 9 6 5 8 7 9 8 6 9 8 6 8
 
    * - Corner
      - Temp
      - Code
-     - fu
-     - Zero
      - SR
-     - vr
-     - Settling, transistors
-     - Settling, model
+     - Lag a side
+     - 0.8 V, transistors
+     - 0.8 V, model
+     - Error
+     - 100 mV, transistors
+     - 100 mV, model
      - Error
      - SNDR
    * - tt
      - -40 C
      - 4
-     - 13.11 MHz
-     - -218.9 MHz
-     - 19.39 V/us
-     - -40.6 mV
-     - 60.55 ns
-     - 63.36 ns
-     - 4.63 %
+     - 22.59 V/us
+     - 31.9 mV
+     - 60.2 ns
+     - 64.8 ns
+     - 7.6 %
+     - 41.1 ns
+     - 42.6 ns
+     - 3.7 %
      - 67.05 dB
    * - tt
      - 27 C
      - 4
-     - 11.39 MHz
-     - -167.5 MHz
-     - 19.10 V/us
-     - -41.2 mV
-     - 80.57 ns
-     - 83.61 ns
-     - 3.78 %
+     - 22.60 V/us
+     - 43.2 mV
+     - 81.0 ns
+     - 65.4 ns
+     - 19.3 %
+     - 63.8 ns
+     - 61.3 ns
+     - 4.0 %
      - 65.97 dB
    * - tt
      - 85 C
      - 4
-     - 10.24 MHz
-     - -139.2 MHz
-     - 18.95 V/us
-     - -41.3 mV
-     - 87.84 ns
-     - 91.34 ns
-     - 3.98 %
+     - 22.73 V/us
+     - 51.3 mV
+     - 88.2 ns
+     - 80.0 ns
+     - 9.3 %
+     - 71.9 ns
+     - 70.1 ns
+     - 2.5 %
      - 65.18 dB
    * - ss_cold
      - -40 C
      - 3
-     - 12.64 MHz
-     - -265.5 MHz
-     - 18.50 V/us
-     - -41.4 mV
-     - 63.40 ns
-     - 66.29 ns
-     - 4.56 %
+     - 21.62 V/us
+     - 28.8 mV
+     - 63.1 ns
+     - 68.2 ns
+     - 8.2 %
+     - 42.8 ns
+     - 45.6 ns
+     - 6.5 %
      - 66.94 dB
    * - ss_cold
      - 27 C
      - 3
-     - 11.04 MHz
-     - -204.7 MHz
-     - 18.23 V/us
-     - -44.0 mV
-     - 84.78 ns
-     - 88.07 ns
-     - 3.87 %
+     - 21.79 V/us
+     - 41.4 mV
+     - 85.1 ns
+     - 67.5 ns
+     - 20.7 %
+     - 67.6 ns
+     - 63.8 ns
+     - 5.5 %
      - 65.78 dB
    * - ss_cold
      - 85 C
      - 3
-     - 9.96 MHz
-     - -171.1 MHz
-     - 17.99 V/us
-     - -46.3 mV
-     - 92.57 ns
-     - 96.22 ns
-     - 3.94 %
+     - 22.00 V/us
+     - 50.5 mV
+     - 92.8 ns
+     - 85.0 ns
+     - 8.4 %
+     - 75.8 ns
+     - 73.2 ns
+     - 3.5 %
      - 64.88 dB
    * - ff_hot
      - -40 C
      - 5
-     - 13.85 MHz
-     - -178.8 MHz
-     - 20.95 V/us
-     - -36.2 mV
-     - 66.33 ns
-     - 68.62 ns
-     - 3.44 %
-     - 67.02 dB
+     - 24.03 V/us
+     - 36.2 mV
+     - 67.2 ns
+     - 58.4 ns
+     - 13.1 %
+     - 50.5 ns
+     - 48.0 ns
+     - 4.9 %
+     - 67.03 dB
    * - ff_hot
      - 27 C
      - 5
-     - 11.96 MHz
-     - -137.9 MHz
-     - 20.51 V/us
-     - -36.9 mV
-     - 77.44 ns
-     - 79.90 ns
-     - 3.17 %
-     - 65.91 dB
+     - 23.84 V/us
+     - 46.8 mV
+     - 77.7 ns
+     - 60.2 ns
+     - 22.5 %
+     - 60.9 ns
+     - 59.8 ns
+     - 1.7 %
+     - 65.92 dB
    * - ff_hot
      - 85 C
      - 5
-     - 10.70 MHz
-     - -116.8 MHz
-     - 20.23 V/us
-     - -36.9 mV
-     - 84.49 ns
-     - 86.91 ns
-     - 2.87 %
+     - 23.82 V/us
+     - 54.3 mV
+     - 84.8 ns
+     - 79.7 ns
+     - 6.0 %
+     - 68.4 ns
+     - 67.4 ns
+     - 1.4 %
      - 65.04 dB
 
 The SNDR is set by noise. The sampled noise is 252 to 313 uV rms, and the

@@ -434,7 +434,11 @@ signoff/pending until they are.
        closed-loop step. The model is compared on the 0.8 V step and on the
        100 mV step through mid-rail.
      - model bench, rows model_settling, model_settling_range and
-       model_small at every corner and temperature
+       model_small at every corner and temperature. The 100 mV step meets
+       model_small everywhere. The 0.8 V step misses 15 % at 27 C at every
+       corner (19.3 to 22.5 %), so model_settling at tt and
+       model_settling_range stay open in signoff/pending with three
+       recorded attempts
    * - H3
      - The release term was held at its bound where no release reached the
        overshoot. Under quarter_bias_reference at ff_hot the model read
@@ -442,8 +446,11 @@ signoff/pending until they are.
        passed.
      - serious
      - A fit or solve that leaves its range raises. The fault is caught by
-       the model's prediction, now taken from block simulations.
-     - fault quarter_bias_reference (row model_settle_time); tests of
+       the model's SNDR (28 to 32 dB against 64 dB), which the thd bench
+       bears out: under the fault the stage can't reach 1.6 Vpp. Its
+       settling prediction falls 21 to 48 % short of the transistors under
+       the fault, so model_settle_time no longer names it.
+     - fault quarter_bias_reference (row sndr_stretch); tests of
        riecomp/model.py
    * - H4
      - No test reached the code between the simulator and a figure. Taking
@@ -478,11 +485,15 @@ signoff/pending until they are.
        about 60 mV for the stage-2 device to carry the load and Miller
        current, and slew at about 19.1 V/us.
      - fatal (for the model)
-     - The lag comes from a DC sweep of one stage-2 half, the slew rate
-       and release from a transient of the OTA with its loop opened and the
-       feedback network and ADC load in place. The model's overshoot is
-       printed beside the transistors'.
-     - model bench (both steps' overshoots and errors)
+     - The slew rate and the release come from a transient of the OTA
+       opened at its input pins with the feedback network and ADC load in
+       place. The lag is then the loop gain's linear terms, SR/p2 - tz SR,
+       plus the release measured at the end of that transient: 29 to
+       54 mV a side, of which the release is 4 to 8 mV. No DC sweep of a
+       stage-2 half was built, because the open-loop record holds the lag
+       in the stage's own conditions. The model's overshoot is printed
+       beside the transistors'.
+     - model bench (both steps' overshoots and errors, lag_mv)
    * - D1
      - Under mismatch the output common mode leaves vocm with a sigma of
        24.2 mV at tt and 29.4 mV at ss, -40 C (worst -90.9 mV of 50).

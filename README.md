@@ -133,19 +133,27 @@ printed beside it (design failure note "Tester parabola misreads the narrow peak
 
 ### Model
 
-riecomp/model.py is the error and noise model. It fits the loop gain
-T0 (1 + s tz) / ((1 + s/p1) (1 + s/p2)) to each corner's loop gain, slews
-through the input pair's tanh characteristic into the Miller capacitor with
-a release term fitted to the large step's slope and overshoot, takes the
-cubic of the closed stage from a DC sweep and the noise density at the
-sampling capacitors from .noise. It predicts the settling of the 0.8 V step
-and the SNDR of a 16384-point record of a 1.6 Vpp tone near 10 kHz, with
-the noise folded to half of 1 MS/s (a 12-bit SAR that tracks for 250 ns in
-a 1 us period; the specification states no sample rate). The model bench
-(benches/model.py) runs the block simulations at each corner and
-temperature on the extracted ota and compares the model's settling with the
-transistors'. The document "riecomp error and noise model" (under doc/) gives its
-equations, parameters and figures.
+riecomp/model.py is the error and noise model. Its parameters come from
+block simulations at each corner and temperature, never from a closed-loop
+step: the loop gain T0 (1 + s tz) / ((1 + s/p1) (1 + s/p2) (1 + s/pf))
+from AC, with the summing nodes' pole pf from the feedback network's own
+transfer, and the slew rate and the output's lag behind the Miller
+capacitor from a transient of the OTA opened at its input pins
+(benches/open_loop.sp). It slews through the input pair's tanh
+characteristic into the Miller capacitor, takes the cubic of the closed
+stage from a DC sweep and the noise density at the sampling capacitors
+from .noise. It predicts the settling of the 0.8 V step and of the 100 mV
+step through mid-rail, and the SNDR of a 16384-point record of a 1.6 Vpp
+tone near 10 kHz, with the noise folded to half of 1 MS/s (a 12-bit SAR
+that tracks for 250 ns in a 1 us period; the specification states no
+sample rate). The model bench (benches/model.py) runs the block
+simulations and both transistor steps on the extracted ota and prints the
+model's settling and overshoot beside the transistors'. The 100 mV step
+agrees within 6.5 % everywhere. The 0.8 V step is 19 to 23 % short at
+27 C, where the transistors overshoot past the 0.1 % band and the model
+does not, so model_settling (tt) and model_settling_range stay open in
+signoff/pending. The document "riecomp error and noise model" (under doc/)
+gives its equations, parameters and figures.
 
 ## 2. Results
 
@@ -259,19 +267,29 @@ sample's output common-mode error as well. Over the 50 fixed-seed samples
 it has a mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of
 -77.3 mV (sample 39); the offset itself has a sigma of 2.26 mV. The
 degenerated error pair turns current-ratio mismatch between the stage-1
-tail, the split tails and the load mirror into this error. The thd bench at
-ss_cold with vocm moved by the worst error reads:
+tail, the split tails and the load mirror into this error.
 
-| vocm | THD -40 C | 27 C | 85 C |
-|---|---|---|---|
-| 0.9 V | -82.4 dB | -78.0 dB | -74.3 dB |
-| 0.8227 V (worst sample) | -86.8 dB | -83.3 dB | -80.2 dB |
-| 0.9773 V (the same error upward) | -75.5 dB | -70.4 dB | -66.6 dB |
+The thd bench was run at ss_cold with vocm at 0.9 V and moved by the worst
+error either way (`signoff sim signoff/riecomp.toml thd --corner ss_cold
+--at vocm=0.8227`, and 0.9773 V likewise, on a clone of commit 6614d7a with
+the extracted ota). Every point drives the outputs to a measured 1.6 Vpp,
+which thd.py prints as output_vpp. The 0.9 V row is the same command
+without --at.
 
-So 1.6 Vpp still fits at 1.62 V with the worst sample's error. An error of
-the same size upward leaves 0.6 dB to the limit at 85 C, and misses the
-stretch row; the margin upward is the stage-2 PMOS's source-drain voltage.
-The design review lists this as finding F14.
+| vocm | THD -40 C | 27 C | 85 C | output_vpp |
+|---|---|---|---|---|
+| 0.9 V | -81.45 dB | -76.96 dB | -73.30 dB | 1.5993 to 1.5997 V |
+| 0.8227 V (worst sample) | -85.98 dB | -82.45 dB | -79.27 dB | 1.5997 to 1.5998 V |
+| 0.9773 V (the same error upward) | -74.33 dB | -69.21 dB | -65.45 dB | 1.5982 to 1.5993 V |
+
+With the worst sample's error, 1.6 Vpp still fits at 1.62 V and THD is
+-79.27 dB at worst. An error of the same size upward misses the -66 dB
+limit at 85 C by 0.55 dB, and the -72 dB stretch row at 27 and 85 C. The
+margin upward is the stage-2 PMOS's source-drain voltage. No row of the
+sign-off runs this case, and it stays open under cm_accuracy in
+signoff/pending (design review, finding F14). The figures given here
+earlier were taken below full swing (design failure note "THD taken below
+full swing").
 
 ### Crossings
 
@@ -341,9 +359,11 @@ signoff/ against the specification's limits (signoff/riecomp.limits.toml
 and signoff/ota.limits.toml, unedited copies of the locked files). Only a
 last line of SIGNOFF PASS is signed off. While a row is missed and listed
 in signoff/pending, the last line is SIGNOFF OPEN. Both configurations now
-end SIGNOFF PASS. signoff/pending still holds two items of the project's
-own, which signoff does not judge: the CI time, which is over its aim, and
-the 'tool:' item on signoff's netlist label (section 2).
+end SIGNOFF PASS. signoff/pending still holds items of the project's own,
+which signoff does not judge: the CI time, which is over its aim, the parts
+of the plan not built yet (the output common-mode accuracy, with the THD
+miss of section 2, the full-scale step and the powerdown pin), and the
+'tool:' item on signoff's netlist label (section 2).
 
 - signoff/ota.toml judges the drawn core: DRC (the kit's KLayout deck and
   Magic's full rules), LVS (Magic and netgen), extraction, and cmfb_pm on
@@ -358,10 +378,10 @@ doc/plots/step_tt.png:
 
     make step
 
-The tests run the measurement library's and the model's tests with pytest,
-write the gate netlist under build/ (`make gates-build`), draw the core
-(`make layout`), then run `signoff run` on every configuration in signoff/,
-then print signoff/pending:
+The tests run every test under tests/ with pytest, write the gate netlist
+under build/ (`make gates-build`), draw the core (`make layout`), then run
+`signoff run` on every configuration in signoff/, then print
+signoff/pending:
 
     make test
 
@@ -370,26 +390,60 @@ One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 `make test`. It fails when signoff says FAIL. On a clean clone of commit
 8092329 it took 48 min 32 s on 8 cores (181 min of CPU time), of which the
 riecomp configuration's spec check took 1082 s and its faults 1724 s. The
-faults run after the spec check, and the longest, oversized_c0, reruns the
-trim bench at all nine points of trim_q. That is over the 30 minutes that
-CI aims at, and stands as an open item in signoff/pending. The 50 mV sweep
-at the tester's conditions, simulated again by the trim bench at each
-temperature, by the tester and by the model, is the largest share.
+faults run after the spec check, and in that run the longest, oversized_c0,
+reran the trim bench at all nine points of trim_q (it now runs the Miller
+bench instead). That is over the 30 minutes that CI aims at, and stands as
+an open item in signoff/pending. The 50 mV sweep at the tester's
+conditions, simulated again by the trim bench at each temperature, by the
+tester and by the model, is the largest share.
 
 Other targets: `make logic` and `make flow` run the register's testbench
 and flow alone, `make gates` writes rtl/riecomp_trim.spice again,
 `make crossings` runs the crossings, and `make datasheet RUNS=... RUN=...`
 draws the datasheet's curves and table from a run's folders.
 
-The measurements (riecomp/measure.py) are product code. Their tests use an
-analytic second-order step, a three-pole step, a step with no overshoot, a
-loop with a known inner positive loop, a sine with known harmonics, the
-track windows of a known clock, a known resistor and current pulse for the
-switch figures, a noisy 10 ns sampled step of Q = 0.606 that the tester's
-reading must put above 0.6, and garbled or missing inputs, which must
-raise. The model's tests (tests/test_model.py) fit a known two-pole loop
-gain, recover a known cubic's distortion and refuse cut or garbled logs
-(self-made inputs in tests/cases).
+The tests check the measurement library, which is product code, and the
+benches' post scripts against known answers. Garbled, cut or missing
+input must raise and never read as a figure. Self-made inputs are in
+tests/cases.
+
+- tests/test_measure.py checks riecomp/measure.py with analytic second- and
+  third-order steps and steps without overshoot, Q from the overshoot both
+  ways, the trim code choice and its read-back from the banks' gates, loops
+  with a known inner positive loop, sines with
+  known harmonics, the track windows of a known clock, a known resistor and
+  current pulse for the switch figures, and the tester's readings, among
+  them a noisy 10 ns sampled step of Q = 0.606 that must read above 0.6.
+- tests/test_benches.py checks the loop-gain probes on linear networks
+  solved by nodal analysis and in ngspice, and the worst picks of the cmfb,
+  noise and tester post scripts (worst code, noisiest code, smallest tester
+  margin) with the worst case at either end, in between or in both orders.
+  A loop of the wrong DC sign or a margin above 180 degrees must raise.
+- tests/test_startup.py checks the startup post script on known records of
+  both starts, runs the bench's own control section in ngspice on known
+  sources, and takes the worst start and side in every order.
+- tests/test_thd.py checks thd.py on records of known THD, swing and
+  tracking error, a common-mode second harmonic that must not count, the
+  1.584 to 1.616 V swing window at and past its edges, and a switch that
+  holds in the analysed periods.
+- tests/test_miller.py checks the Miller bench's capacitance ratios from
+  known two-pole loops and their probe files, and the span, largest step,
+  monotonicity and DNL of known banks in both orders, an oversized C0 among
+  them. An inverted loop or a missing code must raise.
+- tests/test_characteristics.py checks the datasheet table's netlist labels:
+  the model rows as the model, trim_agreement as the tester's procedure and
+  the transistor rows as the extracted ota.
+
+- tests/test_model.py checks riecomp/model.py: the loop-gain fit recovers
+  known poles and zeros of either sign with the summing nodes' pole held,
+  past 180 degrees of phase, and raises on a negated loop, a resonance no
+  such fit follows and garbled records. The feedback fit recovers a known
+  pole and refuses two poles or a transfer that is no divider. The model's
+  step is checked against scipy's linear closed-loop response G T / (1 + T)
+  for both step sizes, from the step's own start, and the open-loop fit
+  recovers a known slew rate and release and raises when the release lies
+  outside its bracket. Known cubics, sine records and noise densities give
+  the distortion and SNDR.
 
 The planted faults are patches applied to a copy by signoff, each a slip a
 designer could make:
@@ -397,11 +451,11 @@ designer could make:
 | Fault | Patch | Must fail |
 |---|---|---|
 | single_rf_unit | each feedback resistor one unit instead of two (spice/feedback.sp) | function_gain, step bench |
-| oversized_c0 | C0's units drawn with twice the side, in the layout script and the schematic alike; the core is redrawn (make layout) | trim_q, trim bench on the extracted core |
+| oversized_c0 | C0's units drawn with twice the side, in the layout script and the schematic alike; the core is redrawn (make layout) | miller_span, Miller bench on the extracted core |
 | bit_bus_short | the t1b bus given the t1 bus's height in the layout script; the core is redrawn | lvs of the ota configuration |
 | reversed_complement | the complement bits written in reversed order in the register's RTL | logic_bench, Icarus testbench |
 | reversed_complement_gates | the same patch, with the gate netlist written again (make gates) | trim_code, step bench |
-| quarter_bias_reference | the nbias reference device given the tail's size (spice/bias.sp), so every NMOS current source runs at a quarter of its current | model_settle_time, model bench |
+| quarter_bias_reference | the nbias reference device given the tail's size (spice/bias.sp), so every NMOS current source runs at a quarter of its current | sndr_stretch, model bench |
 
 ## 5. Files
 
