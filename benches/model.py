@@ -5,6 +5,9 @@
 # supplies. The trimmed code is chosen at the tester's conditions as the
 # trim command chooses it.
 
+import contextlib
+import fcntl
+import io
 import math
 import os
 import sys
@@ -27,16 +30,6 @@ SMALL_STEP      = trim.TEST_STEP    # V differential at the source, 100 mV at th
 OPEN_SLEW_START = 100e-9    # tup
 OPEN_SLEW_TIME  = 44e-9     # tslew
 
-CODE_CONTROL = """
-.control
-set num_threads=1
-set numdgt=12
-save inp inn outp outn holdp holdn
-tran 0.05n 400n
-wrdata sweep.txt v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn)
-.endc
-"""
-
 LOOP_CONTROL = """
 .control
 set num_threads=1
@@ -58,22 +51,11 @@ wrdata loop_current.txt i(vprp) i(vprn)
 # ----------------------------------------------------------------------------
 
 def trimmed_code(folder, head):
-    """Smallest code with Q at or below trim.Q_MAX from the tester's step.
-
-    Q falls as the code rises, and the codes above the first one that meets
-    the limit can't change the smallest, so they are not simulated.
-    """
-    small = {"vin_start": -trim.TEST_STEP / 2, "vin_end": trim.TEST_STEP / 2}
-    q_by_code = []
-    for code in trim.CODES:
-        text = trim.deck("trim_step.sp", "riecomp model trim sweep", head, {**small, "code": code},
-                         CODE_CONTROL)
-        trim.simulate(folder, f"sweep{code}", text, ["sweep.txt"])
-        *_, rise = step.figures(folder / "sweep.txt", trim.STEP_START)
-        q_by_code.append(measure.q_from_overshoot(rise))
-        print(f"q_code{code} = {q_by_code[-1]:.4f}")
-        if q_by_code[-1] <= trim.Q_MAX:
-            break
+    """Smallest code with Q at or below trim.Q_MAX from the tester's sweep,
+    as the trim bench chooses it."""
+    q_by_code, _ = trim.sweep(folder, head)
+    for code, q in zip(trim.CODES, q_by_code):
+        print(f"q_code{code} = {q:.4f}")
     return measure.smallest_code(q_by_code, trim.Q_MAX)
 
 
@@ -146,10 +128,26 @@ def compared(loop, slewing, gain, size, record):
 # ----------------------------------------------------------------------------
 
 def main():
+    """Figures of the point, computed once for points of equal header and
+    netlist (a corner's own temperature is also one of its temperatures)
+    and printed again for the others."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     tester_head = trim.header(os.environ["SIGNOFF_TRIM_TEMP"], os.environ["SIGNOFF_TRIM_VDD"])
     point_head = trim.header()
+    shared = trim.shared_folder(folder, "model_points") / trim.sweep_key(point_head + tester_head)
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        figures = shared / "figures.txt"
+        if not figures.exists():
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                point(folder, tester_head, point_head)
+            figures.write_text(printed.getvalue())
+    print(figures.read_text(), end="")
 
+
+def point(folder, tester_head, point_head):
     code, q = trimmed_code(folder, tester_head)
     trim.simulate_all(point_jobs(folder, point_head, code))
     freq, gain, feedback = loop_gain(folder)

@@ -6,6 +6,8 @@
 # temperature and supply.
 
 import concurrent.futures
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -119,6 +121,31 @@ def simulate(folder, name, text, outputs):
 # Sweep and check
 # ----------------------------------------------------------------------------
 
+def shared_folder(folder, name="tester_sweeps"):
+    """A folder of results that the points of one run share: beside the
+    bench folders when signoff runs the bench (SIGNOFF_DIR is
+    <check>/<bench>/<point>), or inside folder otherwise."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if run:
+        return Path(run).resolve().parents[1] / name
+    return Path(folder) / name
+
+
+def sweep_key(text):
+    """Digest of a deck and of the netlist in SIGNOFF_NETLIST, comments
+    left out, so that equal simulations share one key whatever folder they
+    run in."""
+    def content(lines):
+        return "\n".join(line for line in lines.splitlines() if not line.startswith("*"))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    try:
+        cells = content(netlist.read_text())
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from None
+    deck_text = content(text).replace(str(netlist), "netlist")
+    return hashlib.sha256(f"{cells}\n{deck_text}".encode()).hexdigest()[:16]
+
+
 def tester_header():
     return header(os.environ["SIGNOFF_TRIM_TEMP"], os.environ["SIGNOFF_TRIM_VDD"])
 
@@ -128,11 +155,21 @@ def sweep(folder, head):
 
     The records hold v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn) at the
     simulator's own time points, with the step at STEP_START.
+
+    The sweep depends on the corner alone, so the trim, tester and model
+    benches of one run share it. It is simulated once per deck and netlist
+    content, in a folder beside the benches' own, while the others wait.
     """
     small = {"vin_start": -TEST_STEP / 2, "vin_end": TEST_STEP / 2}
-    records = [folder / f"sweep{code}.txt" for code in CODES]
     text = deck("trim_step.sp", "riecomp trim sweep", head, small, SWEEP_CONTROL)
-    simulate(folder, "sweep", text, [record.name for record in records])
+    shared = shared_folder(folder) / sweep_key(text)
+    shared.mkdir(parents=True, exist_ok=True)
+    records = [shared / f"sweep{code}.txt" for code in CODES]
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (shared / "done").exists():
+            simulate(shared, "sweep", text, [record.name for record in records])
+            (shared / "done").write_text("")
 
     q_by_code = []
     for record in records:

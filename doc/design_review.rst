@@ -450,7 +450,7 @@ signoff/pending until they are.
        bears out: under the fault the stage can't reach 1.6 Vpp. Its
        settling prediction falls 21 to 48 % short of the transistors under
        the fault, so model_settle_time no longer names it.
-     - fault quarter_bias_reference (row sndr_stretch); tests of
+     - fault quarter_bias_reference (row model_sndr); tests of
        riecomp/model.py
    * - H4
      - No test reached the code between the simulator and a figure. Taking

@@ -455,7 +455,7 @@ designer could make:
 | bit_bus_short | the t1b bus given the t1 bus's height in the layout script; the core is redrawn | lvs of the ota configuration |
 | reversed_complement | the complement bits written in reversed order in the register's RTL | logic_bench, Icarus testbench |
 | reversed_complement_gates | the same patch, with the gate netlist written again (make gates) | trim_code, step bench |
-| quarter_bias_reference | the nbias reference device given the tail's size (spice/bias.sp), so every NMOS current source runs at a quarter of its current | sndr_stretch, model bench |
+| quarter_bias_reference | the nbias reference device given the tail's size (spice/bias.sp), so every NMOS current source runs at a quarter of its current | model_sndr, model bench |
 
 ## 5. Files
 

@@ -152,7 +152,8 @@ The model's SNDR is set by noise. The sampled noise is 252 to 313 uV rms
 cubic puts the third harmonic 78 to 92 dB below the tone, and the loop
 gain's fall at 30 kHz lifts it by less than 2 dB. The stretch row
 sndr_stretch, taken at each corner's own temperature, reads 65.04 to
-66.94 dB. The lowest SNDR over temperature, 64.88 dB at ss_cold and 85 C,
+66.94 dB, and the project row model_sndr holds the same 64 dB as a hard
+limit, since signoff reports a stretch row without judging it. The lowest SNDR over temperature, 64.88 dB at ss_cold and 85 C,
 is 0.9 dB above its 64 dB. The settling of model_settle_time is the
 model's prediction at each corner's own temperature, 65.4 to 79.7 ns
 against the 200 ns design target.
@@ -163,11 +164,11 @@ The fault quarter_bias_reference (tests/faults) gives the nbias reference
 device the tail's size, which sets every NMOS current source of the stage
 to a quarter of its current. On a patched clone of commit 14d2e5e the
 model bench (`signoff sim ... model` at each corner) reads an SNDR of 31.1,
-32.3 and 28.1 dB at tt, ss_cold and ff_hot, against the 64 dB of
-sndr_stretch, because the closed stage's DC transfer compresses (cubic
+32.3 and 28.1 dB at tt, ss_cold and ff_hot, against the 64 dB of the
+project row model_sndr, because the closed stage's DC transfer compresses (cubic
 -0.52 per V^2 of the closed gain at tt, 27 C). The transistors agree: the
 thd bench under the patch reaches only 1.45 to 1.48 Vpp at tt and fails
-its swing check. The fault is therefore held to fail sndr_stretch. Under
+its swing check. The fault is therefore held to fail model_sndr. Under
 it the model's 100 mV step stays within 1.9 to 4.1 % of the transistors,
 but its 0.8 V step falls 21 to 48 % short (196 ns at tt, 27 C against
 247 ns), so model_settle_time, met under the patch at 190 to 196 ns, does
