@@ -130,11 +130,14 @@ e5b1fb4.
 The table gives every row of the specification and of the project, with
 its limit and the least, typical (tt, 27 C) and greatest figure over tt,
 ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
-figures come from the signoff run that .ci/run made on a clean clone of commit 8092329, and the curves below from the same run's folders
+figures come from the signoff run that .ci/run made on a clean clone of commit 976c289, and the curves below from the same run's folders
 (benches/plots.py). The OTA core is simulated as the netlist that Magic
 extracts from its layout, with wiring capacitance; bias and feedback are
 schematics. signoff's own table labels these rows "met on the schematic"
 although the core is extracted.
+Every row is met except model_settling (19.28 % at tt) and
+model_settling_range (22.51 % at ff_hot, 27 C), both against 15 %, which
+stay open in signoff/pending. Section 8 gives the reason.
 
 .. include:: characteristics.rst
 
@@ -258,7 +261,7 @@ points. The table gives the figures of the run named in section 4.
      - 4
      - 4
      - 0
-     - 0.211 mV (code 3)
+     - 0.261 mV (code 3)
      - 32
      - 0.283 mV
      - 4 ns
@@ -266,21 +269,22 @@ points. The table gives the figures of the run named in section 4.
      - 3
      - 3
      - 0
-     - 0.456 mV (code 3)
+     - 0.434 mV (code 3)
      - 32
-     - 0.359 mV
+     - 0.364 mV
      - 9 ns
    * - ff_hot
      - 5
      - 5
      - 0
-     - 0.106 mV (code 4)
-     - 91
-     - 0.293 mV
-     - 5 ns
+     - 0.090 mV (code 4)
+     - 128
+     - 0.301 mV
+     - 3 ns
 
 The reading noise is the sigma of one reading. The three-point parabola
-would have picked code 4 at ff_hot with one grid phase of ten.
+picks the sweep's code at every grid phase and corner of this run
+(parabola_misses 0).
 
 6. Trim register
 ================
@@ -328,7 +332,7 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 8092329, are below.
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 976c289, are below.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +421,7 @@ model" gives the parameters of every point.
 
 The model's predictions at every corner and temperature, from `signoff sim
 signoff/riecomp.toml model --corner C` at commit 14d2e5e on the extracted
-ota, are below. The lag a side is the output's distance behind the Miller
+ota, are below. The CI run of commit 976c289 printed the same figures. The lag a side is the output's distance behind the Miller
 capacitor while the pair slews.
 
 .. list-table::

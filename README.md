@@ -158,84 +158,96 @@ gives its equations, parameters and figures.
 ## 2. Results
 
 The rows below are the worst figures of the `signoff run` that .ci/run made
-on a clean clone of commit 8092329 (build/signoff/riecomp/spec/table.md and
+on a clean clone of commit 976c289 (build/signoff/riecomp/spec/table.md and
 build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
-and, where a row names them, -40, 27 and 85 C at each corner. Both
-configurations ended SIGNOFF PASS. Every bench runs on the netlist that
-Magic extracts from the drawn ota (with wiring capacitance), with bias and
-feedback as schematics, which are not drawn; the step bench adds the trim
-register as kit cells. The ota configuration labels its cmfb_pm rows
-"layout". The riecomp configuration (kind models) labels every analog row
-"met on the schematic", although each run's cell netlist (cells.spice in
-the run's folder) holds ota as extracted by Magic. That label is signoff's,
-and stands as an open 'tool:' item in signoff/pending. The datasheet
-(under doc/) gives the least, typical and greatest figure of every
-row from the same run.
+and, where a row names them, -40, 27 and 85 C at each corner. The ota
+configuration ended SIGNOFF PASS. The riecomp configuration ended SIGNOFF
+OPEN: every row is met except model_settling and model_settling_range,
+which signoff/pending lists with their reason (section 1, Model). Every
+bench runs on the netlist that Magic extracts from the drawn ota (with
+wiring capacitance), with bias and feedback as schematics, which are not
+drawn; the step bench adds the trim register as kit cells. The ota
+configuration labels its cmfb_pm rows "layout". The riecomp configuration
+(kind models) labels every analog row "met on the schematic", although
+each run's cell netlist (cells.spice in the run's folder) holds ota as
+extracted by Magic. That label is signoff's, and stands as an open 'tool:'
+item in signoff/pending. The datasheet (under doc/) gives the least,
+typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| loop_pm | at least 60 deg | 70.09 deg | ff_hot, 85 C | extracted ota |
-| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5636 to 0.5708 | every corner | extracted ota |
-| cmfb_pm, worst code | at least 50 deg | 69.35 deg | ff_hot, 85 C | extracted ota (both configurations) |
-| settling, trimmed | at most 250 ns | 92.6 ns | ss_cold, 85 C | extracted ota |
-| thd, code 7 | at most -66 dB | -74.34 dB | ss_cold, 85 C | extracted ota |
-| noise, worst code | at most 400 uV | 207.0 uV | ss_cold, 85 C | extracted ota (.noise) |
+| loop_pm | at least 60 deg | 69.99 deg | ff_hot, 85 C | extracted ota |
+| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5653 to 0.5725 | every corner | extracted ota |
+| cmfb_pm, worst code | at least 50 deg | 69.32 deg | ff_hot, 85 C | extracted ota (both configurations) |
+| settling, trimmed | at most 250 ns | 92.8 ns | ss_cold, 85 C | extracted ota |
+| thd, code 7, 1.6 Vpp measured | at most -66 dB | -73.30 dB | ss_cold, 85 C | extracted ota |
+| noise, worst code | at most 400 uV | 207.1 uV | ss_cold, 85 C | extracted ota (.noise) |
 | offset, sigma of 50 samples | at most 3 mV | 2.26 mV | tt | extracted ota |
 | supply_current | at most 1.2 mA | 0.300 mA | tt | extracted ota |
-| model_settling | at most 15 % | 4.56 % | ss_cold | model against extracted ota |
-| trim_agreement | at most 0 codes | 0 | every corner | extracted ota |
-| function_tt, settling at code 4 | at most 250 ns | 80.6 ns | tt | extracted ota, register cells |
+| model_settling | at most 15 % | 19.28 %, missed | tt | model against extracted ota |
+| trim_agreement | at most 0 codes | 0 | every corner | tester's procedure on the extracted ota |
+| function_tt, settling at code 4 | at most 250 ns | 81.0 ns | tt | extracted ota, register cells |
 | function_gain | 1.98 to 2.02 | 1.9858 | ff_hot | extracted ota, register cells |
 | cmfb_startup | at most 20 mV | 11.97 mV | ff_hot | extracted ota |
-| logic_bench, failures | 0 | 0 of 4862 checks | | RTL, Icarus |
+| logic_bench, failures | 0 | 0 | | RTL, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed register |
 | flow_setup, slow corner | at least 0 ns | 13.30 ns | ss, 100 C, 1.60 V | routed register |
 | flow_hold, fast corner | at least 0 ns | 0.197 ns | ff, -40 C, 1.95 V | routed register |
-| thd_stretch | at most -72 dB | -74.34 dB | ss_cold, 85 C | extracted ota |
+| thd_stretch | at most -72 dB | -73.30 dB | ss_cold, 85 C | extracted ota |
 | sndr_stretch | at least 64 dB | 65.04 dB | ff_hot | model |
 | cmfb_crossover (project) | at most 0.5 | 0.456 | ff_hot, 85 C | extracted ota |
-| settling_small (project) | at most 250 ns | 75.6 ns | ss_cold, 85 C | extracted ota |
+| settling_small (project) | at most 250 ns | 75.8 ns | ss_cold, 85 C | extracted ota |
 | switch_ron (project) | at most 200 Ohm | 137.5 Ohm | ss_cold, 85 C | bench switch only |
-| thd_tracking (project) | at most 1 mV | 0.073 mV | ss_cold, 85 C | extracted ota |
+| thd_swing (project) | 1.584 to 1.616 V | 1.5993 V | ss_cold, 85 C | extracted ota |
+| thd_tracking (project) | at most 1 mV | 0.075 mV | ss_cold, 85 C | extracted ota |
 | startup_tracking (project) | at most 1 mV | 0.0002 mV | ss_cold | extracted ota |
 | trim_code (project) | 4 | 4 | every corner | extracted ota, register cells |
-| model_settling_range (project) | at most 15 % | 4.63 % | tt, -40 C | model against extracted ota |
-| model_settle_time (project) | at most 200 ns | 86.9 ns | ff_hot | model |
+| miller_span (project) | at least 1.65 | 2.622 | ff_hot | extracted ota |
+| miller_step (project) | at most 1.27 | 1.236 | ss_cold | extracted ota |
+| miller_monotonic (project) | 0 | 0 | every corner | extracted ota |
+| miller_dnl (project) | at most 0.5 LSB | 0.049 LSB | ff_hot | extracted ota |
+| model_settling_range (project) | at most 15 % | 22.51 %, missed | ff_hot, 27 C | model against extracted ota |
+| model_small (project) | at most 15 % | 6.54 % | ss_cold, -40 C | model against extracted ota |
+| model_settle_time (project) | at most 200 ns | 79.7 ns | ff_hot | model |
+| model_sndr (project) | at least 64 dB | 65.04 dB | ff_hot | model |
 
 The specification asks for thd and noise on the schematic. Once ota has its
 layout, signoff simulates every bench on the extracted ota, so these two
 rows are taken on the extracted core, which holds the schematic's devices
-and adds the wiring. model_settling_range holds the model to 15 % at every
-temperature, where the specification's row takes each corner's own.
-model_settle_time holds the model's predicted settling to the plan's design
-target at the slowest corner (200 ns, riecomp architecture, section 6).
-The tester's smallest decision margins are 0.211 mV at tt, 0.456 mV at
-ss_cold and 0.106 mV at ff_hot (91 repeats there), against a reading noise
-of about 0.3 mV. Every open item left in signoff/pending is listed in
-section 4.
+and adds the wiring. model_settling_range and model_small hold the model
+to 15 % at every temperature on the 0.8 V and the 100 mV step, where the
+specification's row takes the 0.8 V step at each corner's own
+temperature. model_settle_time holds the model's predicted settling to
+the plan's design target at the slowest corner (200 ns, riecomp
+architecture, section 6). model_sndr holds the model's SNDR to the
+stretch row's 64 dB as a judged row. The tester's smallest decision
+margins are 0.261 mV at tt, 0.434 mV at ss_cold and 0.090 mV at ff_hot
+(128 repeats there), against a reading noise of about 0.3 mV. Every open
+item left in signoff/pending is listed in section 4.
 
 ### Trim
 
 Q of each code at the tester's conditions (27 C, 1.8 V), from the 50 mV
-step sweep of the trim command. A Q of 0 is printed for a code whose step
-has no resolvable overshoot (Q at or below 0.5).
+step sweep that the trim, tester and model benches share, in the CI run of
+commit 976c289. A Q of 0 is printed for a code whose step has no
+resolvable overshoot (Q at or below 0.5).
 
 | Corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Trimmed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.897 | 0.765 | 0.673 | 0.614 | 0.564 | 0.526 | 0 | 0 | 4 |
-| ss_cold | 0.839 | 0.714 | 0.628 | 0.571 | 0.523 | 0 | 0 | 0 | 3 |
-| ff_hot | 0.963 | 0.823 | 0.725 | 0.662 | 0.608 | 0.568 | 0.535 | 0 | 5 |
+| tt | 0.901 | 0.768 | 0.676 | 0.616 | 0.565 | 0.527 | 0 | 0 | 4 |
+| ss_cold | 0.842 | 0.717 | 0.630 | 0.573 | 0.525 | 0 | 0 | 0 | 3 |
+| ff_hot | 0.967 | 0.826 | 0.727 | 0.664 | 0.610 | 0.570 | 0.537 | 0 | 5 |
 
 Large-signal overshoot of the 0.8 V step at the trimmed code
 (trim.overshoot_pct, at the sampling capacitors), on the bootstrapped
-switch:
+switch, from the same run:
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 0.064 % | 0.174 % | 0.235 % |
-| ss_cold | 0.062 % | 0.207 % | 0.304 % |
-| ff_hot | 0.112 % | 0.215 % | 0.258 % |
+| tt | 0.071 % | 0.187 % | 0.250 % |
+| ss_cold | 0.069 % | 0.221 % | 0.321 % |
+| ff_hot | 0.123 % | 0.230 % | 0.274 % |
 
 The 2.8 % seen at ss, 1.62 V, -40 C with the first cut's transmission gate
 is gone: that switch cut one capacitor off near mid-rail.
@@ -358,9 +370,11 @@ is installed on the machine image and judges every configuration in
 signoff/ against the specification's limits (signoff/riecomp.limits.toml
 and signoff/ota.limits.toml, unedited copies of the locked files). Only a
 last line of SIGNOFF PASS is signed off. While a row is missed and listed
-in signoff/pending, the last line is SIGNOFF OPEN. Both configurations now
-end SIGNOFF PASS. signoff/pending still holds items of the project's own,
-which signoff does not judge: the CI time, which is over its aim, the parts
+in signoff/pending, the last line is SIGNOFF OPEN. The ota configuration
+ends SIGNOFF PASS. The riecomp configuration ends SIGNOFF OPEN, because the
+model misses model_settling at tt and model_settling_range at 27 C
+(section 1, Model), both listed in signoff/pending. signoff/pending also
+holds items of the project's own, which signoff does not judge: the parts
 of the plan not built yet (the output common-mode accuracy, with the THD
 miss of section 2, the full-scale step and the powerdown pin), and the
 'tool:' item on signoff's netlist label (section 2).
@@ -387,15 +401,15 @@ signoff/pending:
 
 One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
-`make test`. It fails when signoff says FAIL. On a clean clone of commit
-8092329 it took 48 min 32 s on 8 cores (181 min of CPU time), of which the
-riecomp configuration's spec check took 1082 s and its faults 1724 s. The
-faults run after the spec check, and in that run the longest, oversized_c0,
-reran the trim bench at all nine points of trim_q (it now runs the Miller
-bench instead). That is over the 30 minutes that CI aims at, and stands as
-an open item in signoff/pending. The 50 mV sweep at the tester's
-conditions, simulated again by the trim bench at each temperature, by the
-tester and by the model, is the largest share.
+`make test`. It fails when signoff says FAIL, and passes on OPEN, when
+every missed row is listed in signoff/pending. On a clean clone of commit
+976c289, with an empty HOME, it took 10 min 9 s on 8 cores (38 min of CPU
+time), of which the riecomp configuration's spec check took 286 s and its
+faults 262 s. The 50 mV sweep at the tester's conditions depends on the
+corner alone, so the trim, tester and model benches of one run share it
+(simulated once per corner, in tester_sweeps beside the bench folders),
+and the model bench computes a corner's own temperature once, since it is
+also one of the corner's temperatures.
 
 Other targets: `make logic` and `make flow` run the register's testbench
 and flow alone, `make gates` writes rtl/riecomp_trim.spice again,

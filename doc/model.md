@@ -97,7 +97,8 @@ integral of S from fs/2 up.
 
 The figures below come from `signoff sim signoff/riecomp.toml model
 --corner C` for tt, ss_cold and ff_hot at commit 14d2e5e, on the extracted
-ota. The parameters are the following.
+ota. The CI run of commit 976c289 printed the same figures. The parameters
+are the following.
 
 | Corner | Temp | Code | fu, fit | p2 | Zero | pf | SR | Lag a side |
 |---|---|---|---|---|---|---|---|---|
