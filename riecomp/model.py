@@ -31,7 +31,7 @@ NOISE_SEED          = 1
 
 LOOP_FIT_FLOOR      = 0.1       # lowest |T| fitted, about 10 fu
 LOOP_FIT_RESIDUAL   = 0.02      # largest RMS error of the fit, nepers and radians
-LOOP_FIT_REACH      = 30        # poles and zero resolved up to this times the band's end
+LOOP_FIT_REACH      = 30        # feedback pole resolved up to this times the band's end
 RECORD_LENGTHENINGS = 2
 SOLVER_STEP         = 0.1e-9    # s, largest step of the time-domain model
 SOLVER_TOLERANCE    = 1e-8
@@ -269,8 +269,8 @@ def harmonic_distortion_db(transfer, amplitude):
 #   u      = wT ep / SR
 # With the loop closed, e = G x(t) - vo and G = a1 (1 + T0) / T0, and the
 # summing nodes' pole pf filters source and feedback alike. With the loop
-# opened at the input pins, ep = vid / beta0 at once. The
-# pair's tanh limits the current into Cc. h(u) = tanh(u) (1 - sech(u)) is
+# opened at the input pins, ep = vid / beta0 at once. The pair's tanh
+# limits the current into Cc. h(u) = tanh(u) (1 - sech(u)) is
 # zero to third order about u = 0 and tends to sign(u) while the pair is
 # steered, so vr is the offset between output and capacitor beyond the
 # linear terms, held while slewing and released when slewing ends, without
