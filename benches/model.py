@@ -6,7 +6,6 @@
 # trim command chooses it.
 
 import contextlib
-import fcntl
 import io
 import math
 import os
@@ -134,12 +133,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     tester_head = trim.header(os.environ["SIGNOFF_TRIM_TEMP"], os.environ["SIGNOFF_TRIM_VDD"])
     point_head = trim.header()
-    shared = trim.shared_folder(folder, "model_points") / trim.sweep_key(point_head + tester_head)
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        figures = shared / "figures.txt"
-        if not figures.exists():
+    shared = trim.shared_folder(folder, "model_points") / trim.content_key(point_head + tester_head)
+    figures = shared / "figures.txt"
+    with trim.once(shared) as missing:
+        if missing:
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
                 point(folder, tester_head, point_head)

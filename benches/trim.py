@@ -6,6 +6,7 @@
 # temperature and supply.
 
 import concurrent.futures
+import contextlib
 import fcntl
 import hashlib
 import os
@@ -131,7 +132,7 @@ def shared_folder(folder, name="tester_sweeps"):
     return Path(folder) / name
 
 
-def sweep_key(text):
+def content_key(text):
     """Digest of a deck and of the netlist in SIGNOFF_NETLIST, comments
     left out, so that equal simulations share one key whatever folder they
     run in."""
@@ -144,6 +145,20 @@ def sweep_key(text):
         raise measure.MeasureError(f"cannot read {netlist}: {error}") from None
     deck_text = content(text).replace(str(netlist), "netlist")
     return hashlib.sha256(f"{cells}\n{deck_text}".encode()).hexdigest()[:16]
+
+
+@contextlib.contextmanager
+def once(shared):
+    """Holds the lock of a shared folder and yields whether its result is
+    still to be made. It is marked made when the block ends without error,
+    so a point that waited on the lock reads what the first one made."""
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        missing = not (shared / "done").exists()
+        yield missing
+        if missing:
+            (shared / "done").write_text("")
 
 
 def tester_header():
@@ -162,14 +177,11 @@ def sweep(folder, head):
     """
     small = {"vin_start": -TEST_STEP / 2, "vin_end": TEST_STEP / 2}
     text = deck("trim_step.sp", "riecomp trim sweep", head, small, SWEEP_CONTROL)
-    shared = shared_folder(folder) / sweep_key(text)
-    shared.mkdir(parents=True, exist_ok=True)
+    shared = shared_folder(folder) / content_key(text)
     records = [shared / f"sweep{code}.txt" for code in CODES]
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (shared / "done").exists():
+    with once(shared) as missing:
+        if missing:
             simulate(shared, "sweep", text, [record.name for record in records])
-            (shared / "done").write_text("")
 
     q_by_code = []
     for record in records:

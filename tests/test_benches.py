@@ -575,24 +575,24 @@ def write_cells(folder, text):
     return path
 
 
-def test_sweep_key_follows_content_not_folder(tmp_path, monkeypatch):
+def test_content_key_follows_content_not_folder(tmp_path, monkeypatch):
     first = write_cells(tmp_path / "trim" / "tt_temp_27", "* The cells of bench trim\nR1 a b 1k\n")
     second = write_cells(tmp_path / "model" / "tt", "* The cells of bench model\nR1 a b 1k\n")
     other = write_cells(tmp_path / "model" / "ss_cold", "* The cells of bench model\nR1 a b 2k\n")
     keys = {}
     for name, path in (("first", first), ("second", second), ("other", other)):
         monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
-        keys[name] = trim.sweep_key(f"title\n* {name}\n.include \"{path}\"\n.temp 27\n")
+        keys[name] = trim.content_key(f"title\n* {name}\n.include \"{path}\"\n.temp 27\n")
     assert keys["first"] == keys["second"]
     assert keys["other"] != keys["first"]
     monkeypatch.setenv("SIGNOFF_NETLIST", str(first))
-    assert trim.sweep_key(f".include \"{first}\"\n.temp 85\n") != trim.sweep_key(f".include \"{first}\"\n.temp 27\n")
+    assert trim.content_key(f".include \"{first}\"\n.temp 85\n") != trim.content_key(f".include \"{first}\"\n.temp 27\n")
 
 
-def test_sweep_key_without_netlist_raises(tmp_path, monkeypatch):
+def test_content_key_without_netlist_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(measure.MeasureError):
-        trim.sweep_key("title\n")
+        trim.content_key("title\n")
 
 
 def test_shared_folder_sits_beside_the_bench_folders(tmp_path, monkeypatch):
@@ -600,3 +600,15 @@ def test_shared_folder_sits_beside_the_bench_folders(tmp_path, monkeypatch):
     assert trim.shared_folder(tmp_path) == (tmp_path / "spec" / "tester_sweeps").resolve()
     monkeypatch.delenv("SIGNOFF_DIR")
     assert trim.shared_folder(tmp_path, "model_points") == tmp_path / "model_points"
+
+
+def test_once_makes_a_result_once_and_not_after_an_error(tmp_path):
+    shared = tmp_path / "shared"
+    with pytest.raises(RuntimeError):
+        with trim.once(shared) as missing:
+            assert missing
+            raise RuntimeError("simulation failed")
+    with trim.once(shared) as missing:
+        assert missing
+    with trim.once(shared) as missing:
+        assert not missing
