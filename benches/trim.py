@@ -25,6 +25,8 @@ CODES       = range(8)
 Q_MAX       = 0.6
 TEST_STEP   = 0.05    # V differential at the inputs, tester's step
 MAIN_STEP   = 0.4     # V differential at the inputs, 0.8 V at the outputs
+FULL_SCALE  = 1.6     # V differential at the outputs, -0.8 V to +0.8 V
+FULL_BAND   = 0.8e-3  # V, 0.1 % of the 0.8 V output step
 STEP_START  = 50e-9   # tstep of trim_step.sp
 STAGE       = HERE.parent / "spice" / "riecomp.sp"
 
@@ -44,6 +46,16 @@ foreach code 0 1 2 3 4 5 6 7
   tran 0.05n 400n
   wrdata sweep{$code}.txt v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn)
 end
+.endc
+"""
+
+FULL_CONTROL = """
+.control
+set num_threads=1
+set numdgt=12
+save inp inn outp outn holdp holdn
+tran 0.05n 850n
+wrdata step.txt v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn)
 .endc
 """
 
@@ -190,6 +202,36 @@ def sweep(folder, head):
     return q_by_code, records
 
 
+def full_scale_gain(record, source_step):
+    """Gain from the source, read from the sampled output of a step of
+    source_step volts differential at the source."""
+    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
+    output = vectors["holdp"] - vectors["holdn"]
+    before = time <= STEP_START
+    if not before.any():
+        raise measure.MeasureError(f"{record}: the record starts after the step")
+    initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    final, _ = measure.final_level(time, output)
+    gain = (final - initial) / source_step
+    if not 1.5 < gain < 2.5:
+        raise measure.MeasureError(f"{record}: gain {gain:.4g} from the source is not near two")
+    return gain
+
+
+def full_scale(record):
+    """Measured size and settling time to FULL_BAND of the full-scale step."""
+    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
+    output = vectors["holdp"] - vectors["holdn"]
+    before = time <= STEP_START
+    if not before.any():
+        raise measure.MeasureError(f"{record}: the record starts after the step")
+    initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    final, _ = measure.final_level(time, output)
+    size = final - initial
+    settle = measure.settling_time(time, output, STEP_START, band=FULL_BAND / abs(size), initial=initial)
+    return size, settle
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     tester_head = tester_header()
@@ -221,6 +263,19 @@ def main():
     _, _, settle, _, rise = step.figures(folder / "step.txt", STEP_START)
     _, _, settle_small, _, _ = step.figures(small_folder / "step.txt", STEP_START)
 
+    # The full-scale step from -0.8 V to +0.8 V at the outputs, its source
+    # set from the gain of the 0.8 V step, which moves with the resistor
+    # corner. The sampling capacitors hold -0.8 V from the track phase
+    # before the step.
+    source_gain = full_scale_gain(folder / "step.txt", MAIN_STEP)
+    full_folder = folder / "full"
+    full_folder.mkdir(exist_ok=True)
+    half = FULL_SCALE / 2 / source_gain
+    simulate(full_folder, "settle_full", deck("trim_step.sp", "riecomp trim full-scale step", point_head,
+                                              {"vin_start": -half, "vin_end": half, "code": code},
+                                              FULL_CONTROL), ["step.txt"])
+    full_step, settle_full = full_scale(full_folder / "step.txt")
+
     freq, gain = loopgain.paired(folder / "loop_voltage.txt", folder / "loop_current.txt", "differential")
     margin = measure.phase_margin(freq, gain)
     unity = measure.crossover(freq, gain)
@@ -235,6 +290,8 @@ def main():
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"overshoot_pct = {rise * 100:.4f}")
     print(f"settle_small_ns = {settle_small * 1e9:.3f}")
+    print(f"fullscale_step_v = {full_step:.4f}")
+    print(f"settle_full_ns = {settle_full * 1e9:.3f}")
     print(f"cm_fu_code0_mhz = {common_unity / 1e6:.3f}")
     print(f"cm_ratio = {common_unity / unity:.4f}")
 

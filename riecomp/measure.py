@@ -86,6 +86,13 @@ def _final_level(time, value):
     return area / (times[-1] - times[0]), begin
 
 
+def final_level(time, value):
+    """Time-weighted mean of the last FINAL_FRACTION of a record, and the
+    time at which that tail begins."""
+    time, value = _record(time, value, 3)
+    return _final_level(time, value)
+
+
 def _step_levels(time, value, start, initial, final):
     start = _scalar(start, "start")
     if not time[0] <= start < time[-1]:

@@ -612,3 +612,60 @@ def test_once_makes_a_result_once_and_not_after_an_error(tmp_path):
         assert missing
     with trim.once(shared) as missing:
         assert not missing
+
+
+# ----------------------------------------------------------------------------
+# Full-scale step of the trim bench
+# ----------------------------------------------------------------------------
+
+def write_step(path, before, after, tau, start=trim.STEP_START, end=850e-9):
+    """A step record of the trim deck: the outputs at before, then an
+    exponential approach to after from start; the inputs move by a tenth of
+    the outputs, and the capacitors follow the outputs."""
+    time = np.concatenate((np.linspace(0, start, 51), start + np.geomspace(1e-12, end - start, 2000)))
+    output = np.where(time <= start, before, after + (before - after) * np.exp(-(time - start) / tau))
+    source = output / 10
+    write_wrdata(path, time, [0.9 + source / 2, 0.9 - source / 2, 0.9 + output / 2, 0.9 - output / 2,
+                              0.9 + output / 2, 0.9 - output / 2])
+
+
+def test_full_scale_reads_a_known_step(tmp_path):
+    record = tmp_path / "step.txt"
+    tau = 20e-9
+    write_step(record, -0.8, 0.8, tau)
+    size, settle = trim.full_scale(record)
+    assert size == pytest.approx(1.6, abs=1e-6)
+    assert settle == pytest.approx(tau * math.log(1.6 / trim.FULL_BAND), rel=1e-3)
+
+
+def test_full_scale_band_is_absolute(tmp_path):
+    # a step a tenth smaller settles to the same 0.8 mV later than to 0.1 % of itself
+    record = tmp_path / "step.txt"
+    tau = 20e-9
+    write_step(record, -0.08, 0.08, tau)
+    size, settle = trim.full_scale(record)
+    assert size == pytest.approx(0.16, abs=1e-6)
+    assert settle == pytest.approx(tau * math.log(0.16 / trim.FULL_BAND), rel=1e-3)
+
+
+def test_full_scale_gain_from_the_source(tmp_path):
+    record = tmp_path / "step.txt"
+    write_step(record, -0.388, 0.388, 10e-9)
+    assert trim.full_scale_gain(record, 0.4) == pytest.approx(1.94, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        trim.full_scale_gain(record, 0.1)
+
+
+@pytest.mark.parametrize("text", ["", "1e-9 0.5 oops\n", "0 1 2\n1e-9 1 2 3\n"])
+def test_full_scale_rejects_garbled_records(tmp_path, text):
+    record = tmp_path / "step.txt"
+    record.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        trim.full_scale(record)
+
+
+def test_full_scale_rejects_an_unsettled_record(tmp_path):
+    record = tmp_path / "step.txt"
+    write_step(record, -0.8, 0.8, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        trim.full_scale(record)
