@@ -19,10 +19,16 @@ xm2   o1n  inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.2
 xm0   tail nbias vss  vss sky130_fd_pr__nfet_01v8     w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 
 * loads, 20 uA each, gate from the common-mode loop
-* 0.5 uA/um keeps VDSAT near 0.1 V, so load and cascode still fit under
-* the 0.45 V of VSG5 left at ff_hot
-xm3   a3   cmi  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-xm4   a4   cmi  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+* 0.5 uA/um keeps VDSAT near 0.1 V, so load, source resistor and cascode
+* still fit under the 0.52 V of VSG5 left at ff_hot
+xm3   a3   cmi  s3   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xm4   a4   cmi  s4   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+
+* source resistors, 4.9 kOhm, about 0.1 V at 20 uA
+* They degenerate each load by about 3, which cuts its share of the output
+* common-mode error by as much; 1.41 um wide for their own matching.
+xrs3  vdd  s3   vss  sky130_fd_pr__res_high_po_1p41 l=20
+xrs4  vdd  s4   vss  sky130_fd_pr__res_high_po_1p41 l=20
 
 * load cascodes
 xm3c  o1p  pcasc a3  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
