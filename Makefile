@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench crossings layout layout-plot datasheet gates gates-build logic flow clean
+.PHONY: step test pytest signoff bench cm-sigma crossings layout layout-plot datasheet gates gates-build logic flow clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -23,6 +23,13 @@ BENCH  ?= step
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim signoff/riecomp.toml $(BENCH) --corner $(CORNER)
+
+# output common-mode sigma at ss_cold, -40 C, outside CI (the cm_error row
+# holds it at tt); prints the mean, sigma and worst of the 50 samples
+cm-sigma:
+	rm -rf build/cm_sigma
+	$(SIGNOFF) sim signoff/riecomp.toml offset --corner ss_cold --out build/cm_sigma
+	$(PYTHON) benches/offset_summary.py build/cm_sigma/spec/offset
 
 # ----------------------------------------------------------------------------
 # Layout of the ota core, Magic in batch
