@@ -6,6 +6,13 @@
 * standard-threshold gates barely conduct. Each gate is scaled with its
 * capacitor, so every branch has the same time constant.
 *
+* An off unit's plate is tied to z by a small shunt, so that both plates
+* move together. Left floating, it followed the output below vss on a
+* full-scale step and leaked through the off switch at 85 C, which left a
+* 120 ns tail. The shunt is standard threshold to keep its leakage low
+* while the unit is on, and it needs no PMOS: above its reach the plates
+* float and the unit's own capacitance holds them together.
+*
 * Starting value from the two-pole Q relation at beta = 1/3
 *   Cc = (CL beta / Q^2) gm5 gm1 / (gm5 - beta gm1)^2
 * with CL = 2.3 pF, Q = 0.55, gm1 = 0.43 mS, gm5 = 0.70 mS (typical
@@ -32,12 +39,14 @@ xc0d  o1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc1a  b0   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xn0   b0   t0   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xp0   b0   t0b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xs0   b0   t0b  z   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, two units
 xc2a  b1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc2b  b1   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xn1   b1   t1   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 xp1   b1   t1b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xs1   b1   t1b  z   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 2, four units
 xc4a  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
@@ -46,5 +55,6 @@ xc4c  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xc4d  b2   z    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xn2   b2   t2   o1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 xp2   b2   t2b  o1  vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+xs2   b2   t2b  z   vss  sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends trim_bank
