@@ -6,6 +6,7 @@
 # are painted below as explicit rectangles, m2 running across and m3 up.
 
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir geometry.tcl]
 
 scalegrid 1 2
 units internal
@@ -13,82 +14,11 @@ snap internal
 drc off
 
 # ----------------------------------------------------------------------------
-# Geometry helpers, all in um
+# Generator cells
 # ----------------------------------------------------------------------------
-
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-                [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-                [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# m1 to m2, and m2 to m3
-proc via1 {x y} {
-    rect m1   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m3   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# horizontal tap strip with its contacts on m1
-proc tap_strip {kind xa xb y} {
-    set x1 [expr {min($xa, $xb)}]
-    set x2 [expr {max($xa, $xb)}]
-    if {$kind eq "p"} {
-        set diff psubdiff
-        set contact psc
-    } else {
-        set diff nsubdiff
-        set contact nsc
-    }
-    rect $diff    [expr {$x1 - 0.12}] [expr {$y - 0.21}] [expr {$x2 + 0.12}] [expr {$y + 0.21}]
-    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect viali    $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect locali   [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
-    rect m1       [expr {$x1 - 0.06}] [expr {$y - 0.175}] [expr {$x2 + 0.06}] [expr {$y + 0.175}]
-}
-
-proc port_label {name layer x y {index 0}} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------------
-# A device is made by the kit's generator and placed so that its diffusion
-# is centred on (x, y). Its stripes and gate pads are read back from the
-# saved cell, so the wiring follows the generator's own geometry.
+# Contacts are read back from the saved cell, so the wiring follows the
+# generator's own geometry. A cell is made once for each set of parameters
+# and may be placed many times.
 
 proc read_contacts {cell} {
     save $cell
@@ -112,16 +42,26 @@ proc read_contacts {cell} {
     return $contacts
 }
 
-proc make_device {name type w l nf x y args} {
-    global dev
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-                  w $w l $l nf $nf guard 0 {*}$args]
-    load $cell
-    set contacts [read_contacts $cell]
+proc generate {device args} {
+    global made
+    set key [list $device {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    }
+    return $made($key)
+}
 
+# MOS cell: stripes and gate pads relative to the centre of its diffusion
+proc mos_cell {type w l nf args} {
+    global geom
+    set cell [generate $type w $w l $l nf $nf guard 0 {*}$args]
+    if {[info exists geom($cell,nf)]} {
+        return $cell
+    }
+    load $cell
     set stripes {}
     set pads {}
-    foreach contact $contacts {
+    foreach contact [read_contacts $cell] {
         lassign $contact x1 y1 x2 y2
         if {$y2 - $y1 > 1.0} {
             lappend stripes $contact
@@ -131,37 +71,70 @@ proc make_device {name type w l nf x y args} {
     }
     set stripes [lsort -real -index 0 $stripes]
     if {[llength $stripes] != $nf + 1} {
-        error "$name: [llength $stripes] diffusion stripes for nf = $nf"
+        error "$cell: [llength $stripes] diffusion stripes for nf = $nf"
     }
 
     lassign [lindex $stripes 0] x1 y1 x2 y2
-    set dx [expr {$x - ([lindex [lindex $stripes 0] 0] + [lindex [lindex $stripes end] 2]) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    set dev($name,cell) $cell
-    set dev($name,dx) $dx
-    set dev($name,dy) $dy
-    set dev($name,nf) $nf
-    set dev($name,ylo) [expr {$y1 + $dy}]
-    set dev($name,yhi) [expr {$y2 + $dy}]
+    set xc [expr {($x1 + [lindex [lindex $stripes end] 2]) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set geom($cell,nf)  $nf
+    set geom($cell,xc)  $xc
+    set geom($cell,yc)  $yc
+    set geom($cell,ylo) [expr {$y1 - $yc}]
+    set geom($cell,yhi) [expr {$y2 - $yc}]
     for {set k 0} {$k <= $nf} {incr k} {
-        lassign [lindex $stripes $k] x1 y1 x2 y2
-        set dev($name,s$k) [expr {($x1 + $x2) / 2.0 + $dx}]
+        lassign [lindex $stripes $k] x1 - x2
+        set geom($cell,s$k) [expr {($x1 + $x2) / 2.0 - $xc}]
     }
+    set pitch [expr {$nf > 0 ? $geom($cell,s1) - $geom($cell,s0) : 1.0}]
     foreach pad $pads {
         lassign $pad x1 y1 x2 y2
-        set xc [expr {($x1 + $x2) / 2.0 + $dx}]
-        set finger [expr {int(floor(($xc - $dev($name,s0)) / ($dev($name,s1) - $dev($name,s0)))) + 1}]
-        set side [expr {$y1 + $dy > $y ? "top" : "bottom"}]
-        set dev($name,$side,$finger) [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-                                           [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        set x [expr {($x1 + $x2) / 2.0 - $xc}]
+        set finger [expr {int(floor(($x - $geom($cell,s0)) / $pitch)) + 1}]
+        set side [expr {$y1 > $yc ? "top" : "bottom"}]
+        set geom($cell,$side,$finger) [list [expr {$x1 - $xc}] [expr {$y1 - $yc}] \
+                                            [expr {$x2 - $xc}] [expr {$y2 - $yc}]]
     }
     return $cell
 }
 
-proc place_device {name} {
-    global dev
-    box values 0 0 0 0
-    getcell $dev($name,cell) child 0 0 parent [um $dev($name,dx)] [um $dev($name,dy)]
+# ----------------------------------------------------------------------------
+# Placed devices
+# ----------------------------------------------------------------------------
+# A device is a MOS cell with its diffusion centred on (x, y). Its stripe
+# centres, stripe ends and gate pads are kept in dev() in core coordinates.
+
+proc make_device {name cell x y} {
+    global dev geom
+    set dev($name,cell) $cell
+    set dev($name,x)    $x
+    set dev($name,y)    $y
+    set dev($name,nf)   $geom($cell,nf)
+    set dev($name,ylo)  [expr {$y + $geom($cell,ylo)}]
+    set dev($name,yhi)  [expr {$y + $geom($cell,yhi)}]
+    for {set k 0} {$k <= $geom($cell,nf)} {incr k} {
+        set dev($name,s$k) [expr {$x + $geom($cell,s$k)}]
+    }
+    foreach side {top bottom} {
+        for {set f 1} {$f <= $geom($cell,nf)} {incr f} {
+            if {[info exists geom($cell,$side,$f)]} {
+                lassign $geom($cell,$side,$f) x1 y1 x2 y2
+                set dev($name,$side,$f) [list [expr {$x + $x1}] [expr {$y + $y1}] \
+                                              [expr {$x + $x2}] [expr {$y + $y2}]]
+            }
+        }
+    }
+    lappend dev(names) $name
+}
+
+proc place_devices {} {
+    global dev geom
+    foreach name $dev(names) {
+        set cell $dev($name,cell)
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um [expr {$dev($name,x) - $geom($cell,xc)}]] \
+                                       [um [expr {$dev($name,y) - $geom($cell,yc)}]]
+    }
 }
 
 # via from stripe k to an m2 track at height y
@@ -170,14 +143,14 @@ proc stripe_via {name k y} {
     via1 $dev($name,s$k) $y
 }
 
-# m1 stub from the end of stripe k to height y
+# m1 from the end of stripe k to height y
 proc stripe_extend {name k y} {
     global dev
     set x $dev($name,s$k)
     if {$y > $dev($name,yhi)} {
-        rect m1 [expr {$x - 0.115}] [expr {$dev($name,yhi)}] [expr {$x + 0.115}] $y
+        rect m1 [expr {$x - 0.115}] $dev($name,yhi) [expr {$x + 0.115}] $y
     } else {
-        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$dev($name,ylo)}]
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $dev($name,ylo)
     }
 }
 
@@ -189,7 +162,7 @@ proc pad_bar {name side first last} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
 }
 
-# centre of the via spot on a gate pad, moved outward so that m1 covers it
+# centre of a via spot on a gate pad, moved outward so that m1 covers it
 proc pad_spot {name side finger} {
     global dev
     lassign $dev($name,$side,$finger) x1 y1 x2 y2
@@ -206,6 +179,101 @@ proc pad_via {name side finger} {
     lassign [pad_spot $name $side $finger] x y
     via1 $x $y
     return $y
+}
+
+# m1 from a gate pad out to a via at height y
+proc pad_stub {name side finger y} {
+    lassign [pad_spot $name $side $finger] x y_pad
+    vwire m1 $x $y_pad $y 0.23
+    via1 $x $y
+}
+
+# m1 plate over a dummy's stripes and gate pads on one side, out to height
+# y, so that gate, source and drain sit on the net found at y
+proc dummy_plate {name side y} {
+    global dev
+    set nf $dev($name,nf)
+    set x1 [expr {$dev($name,s0) - 0.115}]
+    set x2 [expr {$dev($name,s$nf) + 0.115}]
+    if {$side eq "top"} {
+        rect m1 $x1 [expr {$dev($name,yhi) - 0.3}] $x2 $y
+    } else {
+        rect m1 $x1 $y $x2 [expr {$dev($name,ylo) + 0.3}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Resistor arrays
+# ----------------------------------------------------------------------------
+# An array is one generator cell of nx segments, placed with its centre on
+# (x, y), upright (0) or turned a quarter clockwise (90). Each segment's two
+# end contacts are kept as res(name,k,low) and res(name,k,high) boxes,
+# numbered west to east (upright) or south to north (turned), with low the
+# south end (upright) or the west end (turned).
+
+proc make_array {name device l nx x y orientation} {
+    global res
+    set cell [generate $device l $l nx $nx guard 0]
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set cx [expr {($bx1 + $bx2) / 400.0}]
+    set cy [expr {($by1 + $by2) / 400.0}]
+
+    set heads {}
+    foreach contact [read_contacts $cell] {
+        lassign $contact x1 y1 x2 y2
+        set x1 [expr {$x1 - $cx}]
+        set x2 [expr {$x2 - $cx}]
+        set y1 [expr {$y1 - $cy}]
+        set y2 [expr {$y2 - $cy}]
+        if {$orientation == 90} {
+            lassign [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] x1 y1 x2 y2
+        }
+        lappend heads [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+    if {[llength $heads] != 2 * $nx} {
+        error "$name: [llength $heads] end contacts for nx = $nx"
+    }
+
+    # sort by segment, then by end
+    set across [expr {$orientation == 90 ? 1 : 0}]
+    set along  [expr {$orientation == 90 ? 0 : 1}]
+    set heads [lsort -real -index $across $heads]
+    for {set k 0} {$k < $nx} {incr k} {
+        set pair [lsort -real -index $along [lrange $heads [expr {2 * $k}] [expr {2 * $k + 1}]]]
+        set res($name,$k,low)  [lindex $pair 0]
+        set res($name,$k,high) [lindex $pair 1]
+    }
+    set res($name,cell) $cell
+    set res($name,origin) [list [expr {$x - ($orientation == 90 ? $cy : $cx)}] \
+                                [expr {$y + ($orientation == 90 ? $cx : -$cy)}]]
+    set res($name,orientation) $orientation
+    set res($name,box) [expr {$orientation == 90 ? \
+        [list [expr {$x - ($by2 - $by1) / 400.0}] [expr {$y - ($bx2 - $bx1) / 400.0}] \
+              [expr {$x + ($by2 - $by1) / 400.0}] [expr {$y + ($bx2 - $bx1) / 400.0}]] : \
+        [list [expr {$x - ($bx2 - $bx1) / 400.0}] [expr {$y - ($by2 - $by1) / 400.0}] \
+              [expr {$x + ($bx2 - $bx1) / 400.0}] [expr {$y + ($by2 - $by1) / 400.0}]]}]
+    lappend res(names) $name
+}
+
+proc place_arrays {} {
+    global res
+    foreach name $res(names) {
+        lassign $res($name,origin) x y
+        box values 0 0 0 0
+        if {$res($name,orientation) == 90} {
+            getcell $res($name,cell) 90 child 0 0 parent [um $x] [um $y]
+        } else {
+            getcell $res($name,cell) child 0 0 parent [um $x] [um $y]
+        }
+    }
+}
+
+proc head_center {name k end} {
+    global res
+    lassign $res($name,$k,$end) x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -268,118 +336,146 @@ proc pin_center {name net} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-proc cell_size {cell} {
-    load $cell
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-}
-
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
 
 source [file join $layout_dir stage1.tcl]
 source [file join $layout_dir stage2.tcl]
-
-source [file join $layout_dir trim_bank.tcl]
 source [file join $layout_dir cmfb.tcl]
+source [file join $layout_dir trim_bank.tcl]
 
 # ----------------------------------------------------------------------------
-# Rails and bias buses
+# Rails and buses
 # ----------------------------------------------------------------------------
+# Bias and trim buses run under the whole macro, supplies lowest.
 
-set rails(y_vdd)   27.2
-set rails(y_vss)   -5.0
-set rails(x_vdd)   30.0
-set rails(x_vss)   36.5
-set rails(y_ntap)  17.95
-set rails(x_ntap)  7.5
-set rails(y_ptap)  7.2
-set rails(x_ptap)  22.5
-set rails(y_nbias) -6.5
-set rails(y_ncasc) -7.5
-set rails(y_pcasc) -8.5
-set rails(x_bus)   34.5
+set rails(x_vdd) 52.4
+set rails(x_well) 53.0
+
+set buses {
+    pcasc -29.6  ncasc -30.4  nbias -31.2
+    t0    -32.0  t0b   -32.8  t1    -33.6  t1b -34.4  t2 -35.2  t2b -36.0
+    vss   -37.0  vdd   -38.0
+}
+
+proc bus_y {net} {
+    global buses
+    return [dict get $buses $net]
+}
 
 proc draw_rails {} {
-    global rails
-    tap_strip n [expr {-$rails(x_vdd)}] $rails(x_vdd) $rails(y_vdd)
-    tap_strip p [expr {-$rails(x_vss)}] $rails(x_vss) $rails(y_vss)
+    global rails stage1 stage2 bank buses
 
-    # extra taps for latch-up distance, cascodes and sink cascodes
-    tap_strip n [expr {-$rails(x_ntap)}] $rails(x_ntap) $rails(y_ntap)
-    set x_tie [expr {$rails(x_vss) - 0.3}]
-    foreach sign {-1 1} {
-        tap_strip p [expr {$sign * $rails(x_ptap)}] [expr {$sign * $x_tie}] $rails(y_ptap)
-        vwire m1 [expr {$sign * $x_tie}] $rails(y_vss) $rails(y_ptap) 0.34
+    # vdd rail across the core, one n-well for every pmos
+    tap_strip n [expr {-$rails(x_vdd)}] $rails(x_vdd) $stage1(y_vdd)
+    set y_well [expr {$stage2(m5_bottom) - 0.6}]
+    rect nwell [expr {-$rails(x_well)}] $y_well $rails(x_well) $stage1(well_top)
+
+    foreach {net y} $buses {
+        set width [expr {$net in {vdd vss} ? 0.6 : 0.32}]
+        hwire m2 $y [expr {-$bank(bus_x)}] $bank(bus_x) $width
     }
-
-    # one n-well for every PMOS of the core
-    rect nwell -30.8 16.0 30.8 27.8
-    rect nwell -12.8 11.3 12.8 16.0
 }
 
 # ----------------------------------------------------------------------------
-# Core wiring between the stages
+# Bias, o1 and output routes
 # ----------------------------------------------------------------------------
 
-# via from a gate pad down an m3 column to a bus
-proc drop_to_bus {name side finger y_bus} {
+set core(x_nbias) 33.8
+set core(x_pcasc) 35.4
+
+# gate pad up to m3, then down a column to a bus
+proc drop_to_bus {name side finger net} {
     lassign [pad_spot $name $side $finger] x y
     via12 $x $y
-    via2 $x $y_bus
-    vwire m3 $x $y $y_bus
+    via2 $x [bus_y $net]
+    vwire m3 $x $y [bus_y $net]
 }
 
 proc wire_core {} {
-    global dev rails stage1 stage2
+    global core dev stage1 stage2 cmfb
 
-    hwire m2 $rails(y_nbias) [expr {-$rails(x_bus)}] $rails(x_bus)
-    hwire m2 $rails(y_ncasc) [expr {-$rails(x_bus)}] $rails(x_bus)
-    hwire m2 $rails(y_pcasc) -2.0 2.0
+    foreach sign {-1 1} side {p n} {
 
-    # nbias to the tail and both sinks, ncasc to the sink cascodes
-    drop_to_bus tail  top 4 $rails(y_nbias)
-    drop_to_bus sinkp top 1 $rails(y_nbias)
-    drop_to_bus sinkn top $dev(sinkn,nf) $rails(y_nbias)
-    drop_to_bus sinkcp top 1 $rails(y_ncasc)
-    drop_to_bus sinkcn top $dev(sinkcn,nf) $rails(y_ncasc)
+        # nbias from the tail bar, pcasc from the cascode bar
+        foreach {net x_pad y_pad} [list nbias $stage1(x_nbias) $stage1(y_nbias) \
+                                        pcasc $stage1(x_pcasc) $stage1(y_pcasc)] {
+            set x [expr {$sign * $core(x_$net)}]
+            hwire m2 $y_pad [expr {$sign * $x_pad}] $x
+            via2 $x $y_pad
+            via2 $x [bus_y $net]
+            vwire m3 $x $y_pad [bus_y $net]
+        }
 
-    # pcasc from the cascode bar on the axis
-    via12 0.0 $stage1(y_pcasc)
-    via2 0.0 $rails(y_pcasc)
-    vwire m3 0.0 $stage1(y_pcasc) $rails(y_pcasc)
+        # sinks and sink cascodes, from their outer fingers
+        set outer [expr {$sign < 0 ? 1 : $dev(sink$side,nf)}]
+        drop_to_bus sink$side top $outer nbias
+        set outer [expr {$sign < 0 ? 1 : $dev(sinkc$side,nf)}]
+        drop_to_bus sinkc$side top $outer ncasc
 
-    # o1 up the columns beside the centre rows to the stage-2 gates
-    foreach {side sign finger} [list p -1 $dev(sourcep,nf) n 1 1] {
-        set x [expr {$sign * $stage1(x_o1)}]
-        set y_pair [expr {$sign < 0 ? $stage1(track_o1p) : $stage1(track_o1n)}]
-        lassign [pad_spot source$side bottom $finger] x_gate y_gate
+        # o1 from the cascode lane to the M5 gates and the bank column
+        set net o1$side
+        set nf $dev(source$side,nf)
+        set inner [expr {$sign < 0 ? $nf : 1}]
+        lassign [pad_spot source$side bottom $inner] x_gate y_gate
+        set y_lane [track_y cascode $net $x_gate]
         via1 $x_gate $y_gate
-        via2 $x $y_gate
-        hwire m2 $y_gate $x $x_gate
-        vwire m3 $x $y_pair $y_gate
-        set stage1(y_o1) $y_gate
+        vwire m2 $x_gate $y_lane $y_gate
+        set x [expr {$sign * ($stage2(x) + $stage2(x_o1))}]
+        track_reach cascode $net $x
+        via2 $x $y_lane
+        set core(y_lane_$side) $y_lane
+
+        # out down its column to the averaging network
+        set x_out $stage2(x_out_$side)
+        vwire m3 $x_out $stage2(y_out_$side) $cmfb(y_out)
+        via2 $x_out $cmfb(y_out)
+        set k [expr {$sign < 0 ? 1 : 20}]
+        hwire m2 $cmfb(y_out) $x_out $cmfb(x_end_$k)
     }
+}
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+proc wire_supplies {} {
+    global stage1 stage2 cmfb rails
+
+    foreach sign {-1 1} {
+
+        # vdd rail down each side
+        set x [expr {$sign * ($stage2(x) + $stage2(x_vdd))}]
+        via12 $x $stage1(y_vdd)
+        via2 $x [bus_y vdd]
+        vwire m3 $x $stage1(y_vdd) [bus_y vdd] 0.8
+
+        # vss from the pair's ring and each sink's strip
+        foreach {x y} [list [expr {$sign * $stage1(ring_x)}] $stage1(ring_bottom) \
+                            [expr {$sign * ($stage2(x) + $stage2(x_vss))}] $stage2(y_vss)] {
+            via12 $x $y
+            via2 $x [bus_y vss]
+            vwire m3 $x $y [bus_y vss] 0.6
+        }
+    }
+
+    # averaging array's ring, on the axis
+    set y $cmfb(average_ring_y)
+    via12 0.0 $y
+    via2 0.0 [bus_y vss]
+    vwire m3 0.0 $y [bus_y vss] 0.6
 }
 
 # ----------------------------------------------------------------------------
 # Trim banks
 # ----------------------------------------------------------------------------
 # The banks sit outside the stage-2 halves with their west edge, where o1
-# and out are, turned to the core. Their gate pins drop to the trim buses
-# under the whole macro.
+# and out are, turned to the core. Their gate pins drop to the trim buses.
 
-set bank(x)     42.5
-set bank(y)     -9.5
-set bank(x_o1)  38.0
-set bank(x_out) 39.0
-set bank(x_vdd) 40.0
-set bank(x_vss) 36.0
-set bank(bus_x) 68.0
-
-set buses {t0 -11.3 t0b -12.1 t1 -12.9 t1b -13.7 t2 -14.5 t2b -15.3 vss -16.3 vdd -17.3}
+set bank(x)     [expr {$stage2(x) + 12.4}]
+set bank(y)     1.5
+set bank(bus_x) [expr {$bank(x) + 25.0}]
 
 proc place_banks {} {
     global bank
@@ -388,31 +484,20 @@ proc place_banks {} {
 }
 
 proc wire_banks {} {
-    global bank buses rails stage1 stage2
-
-    # buses under the macro
-    foreach {net y} $buses {
-        set width [expr {$net eq "vdd" || $net eq "vss" ? 0.6 : 0.32}]
-        hwire m2 $y [expr {-$bank(bus_x)}] $bank(bus_x) $width
-    }
+    global bank core stage2
 
     foreach {name side sign} {bankp p -1 bankn n 1} {
 
-        # o1 from the stage-2 gate route, out from the drain track
+        # o1 down its column, out across from the out column
         lassign [pin_center $name o1] x_pin y_pin
-        set x [expr {$sign * $bank(x_o1)}]
-        hwire m2 $stage1(y_o1) [expr {$sign * $stage1(x_o1)}] $x
-        via2 $x $stage1(y_o1)
+        set x [expr {$sign * ($stage2(x) + $stage2(x_o1))}]
         via2 $x $y_pin
-        vwire m3 $x $stage1(y_o1) $y_pin
+        vwire m3 $x $core(y_lane_$side) $y_pin
         hwire m2 $y_pin $x $x_pin
 
         lassign [pin_center $name out] x_pin y_pin
-        set x [expr {$sign * $bank(x_out)}]
-        hwire m2 $stage2(track_out) $stage2(x_out_$side) $x
-        via2 $x $stage2(track_out)
+        set x $stage2(x_out_$side)
         via2 $x $y_pin
-        vwire m3 $x $stage2(track_out) $y_pin
         hwire m2 $y_pin $x $x_pin
 
         # gate pins, m2 stub down to an m3 drop
@@ -420,11 +505,10 @@ proc wire_banks {} {
             lassign [pin $name $net] layer x1 y1 x2 y2
             set x [expr {($x1 + $x2) / 2.0}]
             set y_stub [expr {$y1 - 0.7}]
-            set y_bus [dict get $buses $net]
             vwire m2 $x $y_stub $y1
             via2 $x $y_stub
-            via2 $x $y_bus
-            vwire m3 $x $y_stub $y_bus
+            via2 $x [bus_y $net]
+            vwire m3 $x $y_stub [bus_y $net]
         }
 
         # supplies, an m3 drop in the widest gap between the gate drops
@@ -446,125 +530,39 @@ proc wire_banks {} {
             if {$best_gap < 1.0} {
                 error "$name: no room for the $net drop between the gate drops"
             }
-            set y_bus [dict get $buses $net]
-            vwire m3 $best_x $y_bus $y1 0.8
-            via2 $best_x $y_bus
+            vwire m3 $best_x [bus_y $net] $y1 0.8
+            via2 $best_x [bus_y $net]
         }
-
-        # core supplies to the buses
-        set x [expr {$sign * $bank(x_vss)}]
-        via12 $x $rails(y_vss)
-        via2 $x [dict get $buses vss]
-        vwire m3 $x $rails(y_vss) [dict get $buses vss]
-
-        set x [expr {$sign * $bank(x_vdd)}]
-        set x_strip [expr {$sign * ($rails(x_vdd) - 0.3)}]
-        via1 $x_strip $rails(y_vdd)
-        hwire m2 $rails(y_vdd) $x_strip $x
-        via2 $x $rails(y_vdd)
-        via2 $x [dict get $buses vdd]
-        vwire m3 $x $rails(y_vdd) [dict get $buses vdd]
     }
 }
 
 # ----------------------------------------------------------------------------
-# CMFB cell
+# Ports
 # ----------------------------------------------------------------------------
-# The cell sits on the axis under the buses, its vdd strip facing the vdd
-# bus. outp and outn come down the bank columns to its side pins. Its south
-# pins are taken round its east side to the bias buses, and its vss round
-# the west side.
-
-set cmfb(top)      -18.7
-set cmfb(y_nbias)  -45.0
-set cmfb(y_pcasc)  -46.0
-set cmfb(y_vss)    -47.5
-set cmfb(y_stub)   -44.3
-set cmfb(x_nbias)  31.0
-set cmfb(x_pcasc)  32.2
-set cmfb(x_vss)    -32.5
-
-proc place_cmfb {width height} {
-    global cmfb
-    place_block cmfb cmfb [expr {-$width / 2.0}] [expr {$cmfb(top) - $height}] 0
-}
-
-proc wire_cmfb {} {
-    global cmfb bank buses rails stage2
-
-    # vdd straight up to its bus, away from the strip's ends
-    lassign [pin cmfb vdd] layer x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    vwire m3 $x $y2 [dict get $buses vdd] 0.8
-    via2 $x [dict get $buses vdd]
-
-    # outputs down the bank columns
-    foreach {net sign} {outp -1 outn 1} {
-        lassign [pin_center cmfb $net] x_pin y_pin
-        set x [expr {$sign * $bank(x_out)}]
-        vwire m3 $x $stage2(track_out) $y_pin
-        via2 $x $y_pin
-        hwire m2 $y_pin $x $x_pin
-    }
-
-    # nbias and pcasc round the east side to their buses
-    foreach {net y_bus} [list nbias $rails(y_nbias) pcasc $rails(y_pcasc)] {
-        lassign [pin_center cmfb $net] x_pin y_pin
-        lassign [pin cmfb $net] - - y_edge
-        set y_run $cmfb(y_$net)
-        set x_column $cmfb(x_$net)
-        vwire m3 $x_pin $y_edge $y_run
-        via2 $x_pin $y_run
-        hwire m2 $y_run $x_pin $x_column
-        via2 $x_column $y_run
-        vwire m3 $x_column $y_run $y_bus
-        via2 $x_column $y_bus
-    }
-    hwire m2 $rails(y_pcasc) 0.0 $cmfb(x_pcasc)
-
-    # vss round the west side
-    lassign [pin cmfb vss] layer x1 y1 x2 y2
-    set x [expr {$x1 + 2.0}]
-    vwire m3 $x $y1 $cmfb(y_vss) 0.8
-    via2 $x $cmfb(y_vss)
-    hwire m2 $cmfb(y_vss) $x $cmfb(x_vss) 0.6
-    via2 $cmfb(x_vss) $cmfb(y_vss)
-    vwire m3 $cmfb(x_vss) $cmfb(y_vss) [dict get $buses vss]
-    via2 $cmfb(x_vss) [dict get $buses vss]
-
-    # vocm and cmo, short m3 stubs for their labels
-    foreach net {vocm cmo} {
-        lassign [pin cmfb $net] layer x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        vwire m3 $x $y1 $cmfb(y_stub)
-        set cmfb(label_$net) [list $x [expr {$cmfb(y_stub) + 0.2}]]
-    }
-}
 
 proc label_ports {} {
-    global dev rails stage1 stage2
-    port_label vdd   m1 0.0 $rails(y_vdd)   1
-    port_label vss   m1 0.0 $rails(y_vss)   2
-    port_label inp   m2 0.0 $stage1(y_inp)  3
-    port_label inn   m2 0.0 $stage1(y_inn)  4
-    port_label outp  m2 $stage2(x_out_p) $stage2(track_out) 5
-    port_label outn  m2 $stage2(x_out_n) $stage2(track_out) 6
-    lassign $dev(load,bottom,9) - y1 - y2
-    global cmfb
-    port_label vocm  m3 {*}$cmfb(label_vocm) 7
-    port_label cmo   m3 {*}$cmfb(label_cmo)  8
-    port_label cmi   m1 0.0 [expr {($y1 + $y2) / 2.0}] 9
-    port_label nbias m2 0.0 $rails(y_nbias) 10
-    port_label ncasc m2 0.0 $rails(y_ncasc) 11
-    port_label pcasc m2 1.5 $rails(y_pcasc) 12
-    global buses
-    set index 13
-    foreach net {t0 t0b t1 t1b t2 t2b} {
-        port_label $net m2 0.0 [dict get $buses $net] $index
+    global stage1 stage2 cmfb
+    set y_gate $stage1(y_gate)
+
+    port_label vdd   m1 0.0 $stage1(y_vdd)             1
+    port_label vss   m1 0.0 $stage1(ring_bottom)       2
+    port_label inp   m2 -5.0 [track_y gate inp -5.0]   3
+    port_label inn   m2 5.0 [track_y gate inn 5.0]     4
+    port_label outp  m2 [expr {$stage2(x_out_p) + 1.0}] $stage2(y_out_p) 5
+    port_label outn  m2 [expr {$stage2(x_out_n) - 1.0}] $stage2(y_out_n) 6
+    port_label vocm  m2 0.0 [track_y gate vocm 0.0]    7
+    port_label cmo   m3 [expr {-$cmfb(x_cmo)}] 12.0    8
+    port_label cmi   m2 0.0 [track_y loadgate cmi 0.0] 9
+    set index 10
+    foreach net {nbias ncasc pcasc t0 t0b t1 t1b t2 t2b} {
+        port_label $net m2 0.0 [bus_y $net] $index
         incr index
     }
-    port_label o1p   m2 [expr {1.0 - $stage1(x_o1)}] $stage1(track_o1p)
-    port_label o1n   m2 [expr {$stage1(x_o1) - 1.0}] $stage1(track_o1n)
+
+    # inner nets kept by name for probes
+    port_label o1p m2 -6.0 [track_y cascode o1p -6.0]
+    port_label o1n m2 6.0 [track_y cascode o1n 6.0]
+    port_label cm  m2 0.0 $cmfb(y_cm)
 }
 
 # ----------------------------------------------------------------------------
@@ -572,29 +570,29 @@ proc label_ports {} {
 # ----------------------------------------------------------------------------
 
 proc draw_ota {} {
-    global dev
-
     make_stage1_devices
+    make_cmfb_devices
     make_stage2_devices p -1
     make_stage2_devices n  1
     draw_trim_bank
-    draw_cmfb
-    set size [cell_size cmfb]
 
     load ota
-    place_stage1
-    place_stage2 p -1
-    place_stage2 n  1
+    place_devices
+    place_arrays
+    place_cmfb
     place_banks
-    place_cmfb {*}$size
 
-    draw_rails
     wire_stage1
+    wire_cmfb
     wire_stage2 p -1
     wire_stage2 n  1
     wire_core
+    wire_supplies
     wire_banks
-    wire_cmfb
+    foreach row {tail pair gate cascode drain load loadgate} {
+        draw_tracks $row
+    }
+    draw_rails
 
     label_ports
     save ota
@@ -607,6 +605,8 @@ if {[catch {draw_ota} message]} {
 }
 
 select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "ota.tcl: core %.1f x %.1f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 drc on
 drc catchup
 drc check

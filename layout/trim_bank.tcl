@@ -2,6 +2,8 @@
 # trim_bank.tcl : Miller capacitor bank with Rz and switches
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] geometry.tcl]
+
 namespace eval trim_bank {
     variable c0_units   4
     variable c0_unit_um 9.9
@@ -9,67 +11,17 @@ namespace eval trim_bank {
     variable columns    4
 }
 
-# Sourced into the top script's session. Every helper lives in this
-# namespace, so it can't collide with the top script's own procs.
-
 namespace eval trim_bank {
 
 # ----------------------------------------------------------------------------
-# Geometry helpers, all in um
+# Devices
 # ----------------------------------------------------------------------------
-
-proc at {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
-        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
-                [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
-                [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# via1 pads are wider than high so that they fit under a device's stripes
-proc via1 {x y} {
-    rect m1   [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2   [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4   [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
 
 # one generator device, its centre placed on (x, y)
 proc place {instance device x y orientation args} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [at $x] [at $y]
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
     identify $instance
 }
 
@@ -194,8 +146,8 @@ proc draw {} {
             rect m1 $left [expr {$row_y - 2.935}] $right [expr {$row_y - 2.705}]
             set gx $center
         }
-        via1 $gx $pad_y
-        vwire m2 $gx 0.0 $pad_y 0.32
+        via1 $gx $pad_y flat
+        vwire m2 $gx 0.16 [expr {$pad_y - 0.16}] 0.32
 
         # upper poly contacts joined too, to give their m1 its area
         if {$kind eq "n"} {
@@ -218,7 +170,7 @@ proc draw {} {
         set tap_x [expr {$center - $half + 0.25}]
         set tap_y [expr {$row_y - ($kind eq "n" ? 3.285 : 3.33)}]
         via1 $tap_x $tap_y
-        vwire m2 $tap_x 0.4 $tap_y 0.32
+        vwire m2 $tap_x 0.56 [expr {$tap_y - 0.16}] 0.32
         via2 $tap_x 0.4
         if {$kind eq "p"} {
             set well_x2 [expr {$center + $half + 0.265}]
@@ -234,19 +186,19 @@ proc draw {} {
     # Rz ring tap
     set rz_tap [expr {$rz_x - 0.8}]
     via1 $rz_tap [expr {$rz_y - 5.645}]
-    vwire m2 $rz_tap 0.4 [expr {$rz_y - 5.645}] 0.32
+    vwire m2 $rz_tap 0.56 [expr {$rz_y - 5.805}] 0.32
     via2 $rz_tap 0.4
 
     # ------------------------------------------------------------------
     # Rails and ports at the south edge
     # ------------------------------------------------------------------
 
-    port_label vss m3 [expr {$rz_x - 1.4}] 0.0 [expr {$n_east}] 0.8 2
-    port_label vdd m3 $well_x1 0.0 $well_x2 0.8 1
+    label_rect vss m3 [expr {$rz_x - 1.4}] 0.0 [expr {$n_east}] 0.8 2
+    label_rect vdd m3 $well_x1 0.0 $well_x2 0.8 1
     set index 5
     foreach gate {t0 t0b t1 t1b t2 t2b} {
         set gx [dict get $gate_x $gate]
-        port_label $gate m2 [expr {$gx - 0.16}] 0.0 [expr {$gx + 0.16}] 0.32 $index
+        label_rect $gate m2 [expr {$gx - 0.16}] 0.0 [expr {$gx + 0.16}] 0.32 $index
         incr index
     }
 
@@ -270,7 +222,7 @@ proc draw {} {
             if {$side eq $net && $sx < $first} { set first $sx }
         }
         set first [expr {$net eq "o1" ? 0.16 : $first}]
-        hwire m2 $y [expr {$first - 0.16}] [expr {[dict get $riser_x $net] + 0.2}] $track_width
+        hwire m2 $y [expr {$first + 0.09}] [expr {[dict get $riser_x $net] - 0.05}] $track_width
         via2 [dict get $riser_x $net] $y
     }
 
@@ -313,7 +265,7 @@ proc draw {} {
             set cx [expr {$x + $u / 2.0 + 0.2}]
             place xc$k cap_mim_m3_1 $cx $y 90 w $u l $u
             set ty [expr {$track_y0 + 1.2 * [lsearch $order $net]}]
-            vwire m4 $cx [expr {$y + $u / 2.0 + 0.035}] [expr {$ty + 0.3}] 1.0
+            vwire m4 $cx [expr {$y + $u / 2.0 + 0.535}] [expr {$ty - 0.2}] 1.0
             dict set east_end $net $cx
             set x [expr {$x + $u + 1.6}]
             incr k
@@ -322,7 +274,7 @@ proc draw {} {
         foreach net $order {
             set ty [expr {$track_y0 + 1.2 * [lsearch $order $net]}]
             set rx [dict get $riser_x $net]
-            hwire m4 $ty [expr {$rx - 0.25}] [expr {[dict get $east_end $net] + 0.5}] 0.6
+            hwire m4 $ty [expr {$rx + 0.05}] [expr {[dict get $east_end $net] + 0.2}] 0.6
             via3 $rx $ty
             dict lappend rises $net $ty
         }
@@ -334,8 +286,7 @@ proc draw {} {
     # risers from the m2 tracks up to the highest track of each net
     foreach net {o1 b0 b1 b2} {
         set top [tcl::mathfunc::max {*}[dict get $rises $net]]
-        vwire m3 [dict get $riser_x $net] [expr {[dict get $tracks $net] - 0.2}] \
-            [expr {$top + 0.25}] 0.5
+        vwire m3 [dict get $riser_x $net] [expr {[dict get $tracks $net] + 0.05}] $top 0.5
     }
 
     # ------------------------------------------------------------------
@@ -346,11 +297,11 @@ proc draw {} {
     via2 $rz_x 2.3
     rect m3 [expr {$rz_x - 0.3}] $z_y1 $sheet_x $z_y2
     via1 $rz_x [expr {$rz_y + 4.0}]
-    hwire m2 [expr {$rz_y + 4.0}] 0.0 [expr {$rz_x + 0.16}] 0.5
+    hwire m2 [expr {$rz_y + 4.0}] 0.25 [expr {$rz_x - 0.09}] 0.5
 
-    port_label o1  m2 0.0 [expr {[dict get $tracks o1] - 0.25}] 0.5 \
+    label_rect o1  m2 0.0 [expr {[dict get $tracks o1] - 0.25}] 0.5 \
         [expr {[dict get $tracks o1] + 0.25}] 3
-    port_label out m2 0.0 [expr {$rz_y + 3.75}] 0.5 [expr {$rz_y + 4.25}] 4
+    label_rect out m2 0.0 [expr {$rz_y + 3.75}] 0.5 [expr {$rz_y + 4.25}] 4
 
     snap $savesnap
     save trim_bank

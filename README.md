@@ -71,27 +71,39 @@ path of its own.
 
 layout/ota.tcl draws ota in Magic from the kit's device generators
 (`magic::gencell_makecell` with the kit's sky130 device procedures), with one file a
-sub-block (layout/stage1.tcl, stage2.tcl, cmfb.tcl, trim_bank.tcl). Every
-wire is an explicit rectangle of the script; there is no router. The core
-is 236.8 x 82.9 um (ota.area_um2 = 19629 in the `signoff run` of the ota
-configuration).
+sub-block (layout/stage1.tcl, stage2.tcl, cmfb.tcl, trim_bank.tcl). All five
+draw through the rectangles, wires, vias, taps and labels of
+layout/geometry.tcl. Every wire is an explicit rectangle of the script; there
+is no router. The core is 270.6 x 84.7 um (ota.area_um2 = 22910 in the
+`signoff run` of the ota configuration).
 
 ![ota layout](doc/plots/ota_layout.png)
 
-Floorplan, mirror-symmetric about the vertical axis: the input pair in the
-middle as one row of sixteen w = 5 fingers in A B B A A B B A pairs with a
-dummy at each end, over its tail; the stage-1 loads and cascodes
-interdigitated in one n-well above it; the two stage-2 halves on either
-side; the trim banks as mirror images at the outer edges, each a block of
-unit MIM capacitors with Rz and the gates beside the o1 end; the trim-bit
-and supply buses across the bottom of the core. The CMFB cell (its error
-pair interdigitated, split tails, segmented averaging resistors) sits under
-the buses on the axis, where the separately drawn cell (59.4 x 24.6 um)
-fits whole, and not beside the input pair as the plan has it; the core
-stays mirror-symmetric about the axis. Every port of ota is labelled on metal in the top
-cell. The pair's sixteen fingers stay separate devices in the extracted
-netlist (build/extracted/ota.spice from `signoff extract signoff/ota.toml`,
-eight on inp and eight on inn), so each finger draws its own mismatch.
+The floorplan is mirror-symmetric about the vertical axis. The input pair
+sits in the middle as one row of sixteen w = 5 fingers in A B B A B A A B
+pairs with a dummy at each end. Below it, the tail row holds M0 and the
+CMFB's split tails M13 and M14 as two-finger slots of one device row
+(B A C A A C A B) under the same end dummies. A closed p+ tap ring encloses
+the pair, the tail row and the CMFB error pair, whose two interdigitated
+halves sit beside the input pair, with rdeg under the tail row. The stage-1
+loads, the CMFB mirror (M11, M12) and their cascodes are interdigitated in
+one n-well above the ring, the loads and mirror as sixteen two-finger units
+and the cascodes as eight, with a dummy unit at each end of both rows. The
+source resistors of M3, M4, M11 and M12 form one res_high_po_1p41 array with
+a dummy at each end above the n-well. The two averaging chains are
+interleaved in one array of twenty-two res_high_po_0p35 segments with a
+dummy at each end, below the ring, and a bypass MIM sits on each side of
+that array with its bottom plate on its output. pcasc, cmo and d10 run in
+columns beside the rows, and the inp and inn gate lanes swap heights on the
+axis, so that both gate bars sit alike. The stage-2 halves are on either
+side, the trim banks are mirror images at the outer edges (each a block of
+unit MIM capacitors with Rz and the gates beside the o1 end), and the
+trim-bit and supply buses run across the bottom of the core. Every port of
+ota is labelled on metal in the top cell, and so are o1p, o1n and the
+averaging node cm. The pair's sixteen fingers stay separate devices in the
+extracted netlist (build/extracted/ota.spice from `signoff extract
+signoff/ota.toml`, eight on inp and eight on inn), so each finger draws its
+own mismatch.
 
 `make layout` builds build/layout/ota.gds; `make layout-plot` redraws
 doc/plots/ota_layout.png from it with KLayout's Python ($PYTHON_EXE). The GDS
