@@ -35,10 +35,10 @@ The blocks are hand-written SPICE subcircuits, one a file under spice/.
 |---|---|---|
 | bias | spice/bias.sp | reference diode for ibias, wide-swing NMOS reference, cascode bias diodes |
 | ota | spice/ota.sp | stage 1, two stage-2 halves, CMFB and two trim banks |
-| stage1 | spice/stage1.sp | nfet_01v8_lvt pair 40/1 in 8 fingers, 40/2 tail, pfet_01v8_lvt loads 40/1 with 20/0.5 cascodes |
-| stage2 | spice/stage2.sp | pfet_01v8_lvt 36/0.7 common source, cascoded 80/2 NMOS sink, 90 uA |
-| cmfb | spice/cmfb.sp | res_high_po averaging (ten series segments a side, about 140 kOhm) with MIM bypass, split-tail lvt error pair with degeneration (six segments), cascoded mirror input |
-| trim_bank | spice/trim_bank.sp | Rz 1.66 kOhm (res_high_po), C0 of 4 units and 1, 2, 4 switched units of 202 fF (cap_mim_m3_1), lvt transmission gates at o1 |
+| stage1 | spice/stage1.sp | nfet_01v8_lvt pair 40/1 in 8 fingers, 40/2 tail, pfet_01v8_lvt loads 40/1 on 4.9 kOhm res_high_po source resistors, with 20/0.5 cascodes |
+| stage2 | spice/stage2.sp | pfet_01v8_lvt 72/1 common source, cascoded 80/2 NMOS sink, 90 uA |
+| cmfb | spice/cmfb.sp | res_high_po averaging (ten series segments a side, about 140 kOhm) with MIM bypass, bottom plate on the outputs; split-tail lvt error pair 40/1 at 20 uA a side with degeneration (three segments); 1:1 cascoded mirror, 40/1 on 4.9 kOhm source resistors |
+| trim_bank | spice/trim_bank.sp | Rz 1.66 kOhm (res_high_po), C0 of 4 units and 1, 2, 4 switched units of 202 fF (cap_mim_m3_1), lvt transmission gates at o1, and a small shunt that ties an off unit's plate to z |
 | feedback | spice/feedback.sp | Rin one 8 kOhm unit, Rf two units in series, res_high_po 1.41 um wide |
 | riecomp | spice/riecomp.sp | the top level |
 
