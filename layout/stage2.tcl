@@ -8,9 +8,9 @@ source [file join [file dirname [info script]] geometry.tcl]
 
 # M5 as in spice/stage2.sp, which is read back and must agree; the
 # drawing follows its total w, l and fingers
-set stage2(m5_w)      36
-set stage2(m5_l)      0.7
-set stage2(m5_nf)     4
+set stage2(m5_w)      72
+set stage2(m5_l)      1
+set stage2(m5_nf)     8
 set stage2(schematic) [file join [file dirname [file dirname [file normalize [info script]]]] spice stage2.sp]
 
 set stage2(x)         47.0

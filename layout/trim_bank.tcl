@@ -165,6 +165,7 @@ proc draw {} {
         set upper_east [expr {max([lindex $upper end] + 0.145, [lindex $upper 0] + 0.2)}]
         rect m1 $upper_west $top_y1 $upper_east $top_y2
         lappend gate_x $gate $gx
+        dict set centers $instance $center
 
         # ring tap to its rail, beside the gate
         set tap_x [expr {$center - $half + 0.25}]
@@ -225,6 +226,66 @@ proc draw {} {
         hwire m2 $y [expr {$first + 0.09}] [expr {[dict get $riser_x $net] - 0.05}] $track_width
         via2 [dict get $riser_x $net] $y
     }
+
+    # ------------------------------------------------------------------
+    # Shunts of the off units, one above each pfet
+    # ------------------------------------------------------------------
+    # Each small nfet ties its unit's plate (b_k) to z while the unit is
+    # off. Its gate is the pfet's gate (t_kb), taken up on m2 from the
+    # pfet's upper poly bar. The source (west stripe) rises to an m3 strip
+    # of z fed from the sheet's strip under the row; the drain (east
+    # stripe) runs on its own m2 track to the riser of its plate. The
+    # westernmost shunt takes the highest track, so no track crosses a
+    # drain. The rings tie to vss by an m1 strip from the top of xn2's
+    # ring. Offsets are those of the generator's cell (w 1, gate contact
+    # below): stripes at +-0.22, their middle 0.155 up, gate pad 0.62
+    # down, ring bar 1.13 down.
+
+    set shunt_y [expr {$row_y + 5.6}]
+    set z_y     [expr {$shunt_y + 1.6}]
+    set shunt_track {b0 2 b1 1 b2 0}
+    set n2 [dict get $centers xn2]
+    set z_x [expr {$n2 + [ring_half n 4] + 0.085 + $ring_gap + 0.65}]
+    set east 0.0
+    foreach {instance pfet net} {xs0 xp0 b0 xs1 xp1 b1 xs2 xp2 b2} {
+        set cx [dict get $centers $pfet]
+        set east $cx
+        place $instance nfet_01v8 $cx $shunt_y 0 \
+            w 1 l 0.15 nf 1 viagb 100 topc 0 botc 1
+
+        # gate, from the pfet's upper poly bar
+        via1 $cx [expr {$row_y + 2.82}] flat
+        via1 $cx [expr {$shunt_y - 0.62}] flat
+        vwire m2 $cx [expr {$row_y + 2.82}] [expr {$shunt_y - 0.62}]
+
+        # source to z
+        set sx [expr {$cx - 0.27}]
+        via1 $sx [expr {$shunt_y + 0.155}]
+        vwire m2 $sx [expr {$shunt_y + 0.155}] $z_y
+        hwire m2 $z_y [expr {$sx - 0.6}] $sx
+        via2 [expr {$sx - 0.6}] $z_y
+
+        # drain to the plate's riser
+        set dx [expr {$cx + 0.27}]
+        set ty [expr {$z_y + 0.9 + 0.7 * [dict get $shunt_track $net]}]
+        via1 $dx [expr {$shunt_y + 0.155}]
+        vwire m2 $dx [expr {$shunt_y + 0.155}] $ty
+        hwire m2 $ty $dx [expr {[dict get $riser_x $net] - 0.05}]
+        via2 [dict get $riser_x $net] $ty
+    }
+
+    # z: up from the strip under the row (1.9 to 2.6, drawn below), then
+    # east along the shunts
+    vwire m3 $z_x 2.25 $z_y 0.5
+    hwire m3 $z_y $z_x [expr {$east - 0.87}] 0.5
+
+    # rings to vss, through an mcon on the top bar of xn2's ring
+    set ring_top [expr {$row_y + 3.285}]
+    square viali $n2 $ring_top 0.085
+    rect m1 [expr {$n2 - 0.145}] [expr {$ring_top - 0.175}] \
+            [expr {$n2 + 0.145}] [expr {$ring_top + 0.175}]
+    vwire m1 $n2 $ring_top [expr {$shunt_y - 1.13}] 0.29
+    hwire m1 [expr {$shunt_y - 1.13}] $n2 $east 0.23
 
     # ------------------------------------------------------------------
     # Capacitor array
