@@ -130,60 +130,33 @@ e5b1fb4.
 The table gives every row of the specification and of the project, with
 its limit and the least, typical (tt, 27 C) and greatest figure over tt,
 ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
-figures come from the signoff run that .ci/run made on a clean clone of commit 976c289, and the curves below from the same run's folders
+figures come from the signoff run that .ci/run made on a clean clone of commit @CI@, and the curves below from the same run's folders
 (benches/plots.py). The OTA core is simulated as the netlist that Magic
 extracts from its layout, with wiring capacitance; bias and feedback are
 schematics. signoff's own table labels these rows "met on the schematic"
 although the core is extracted.
-Every row is met except model_settling (19.28 % at tt) and
-model_settling_range (22.51 % at ff_hot, 27 C), both against 15 %, which
-stay open in signoff/pending. Section 8 gives the reason.
+Every row is met except model_settling (22.28 % at ff_hot),
+model_settling_range (22.28 % at ff_hot, 85 C) and model_small (25.41 % at
+tt, 27 C), all against 15 %, which stay open in signoff/pending. Section 8
+gives the reason.
 
 .. include:: characteristics.rst
 
-Under mismatch the output common mode moves as well. In 50 fixed-seed
-samples at tt (`signoff sim signoff/riecomp.toml offset --corner tt
---samples 50` at commit 70e5388, extracted ota) its error from vocm has a
-mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of -77.3 mV.
+Under mismatch the output common mode moves as well. Over 50 fixed-seed
+samples at tt (the offset bench of the same run, row cm_error) its error
+from vocm has a mean of 1.7 mV, a sigma of 10.22 mV (limit 12 mV) and a
+worst sample of 23.2 mV. At ss, 1.62 V, -40 C (`make cm-sigma` at commit
+3392c53) the sigma is 11.52 mV and the worst sample 26.0 mV. With vocm
+36 mV high (three sigmas of the limit) at ss, 1.62 V, 85 C, where the top
+of the swing has the least headroom, THD at a measured 1.6 Vpp is
+-73.79 dB (row thd_vocm_high, at most -70 dB), against -77.19 dB at
+vocm = 0.9 V.
 
-The thd bench was run at ss_cold with vocm at 0.9 V and moved by the worst
-error either way (`signoff sim signoff/riecomp.toml thd --corner ss_cold
---at vocm=0.8227`, and 0.9773 V likewise, on a clone of commit 6614d7a with
-the extracted ota). Every point drives the outputs to a measured 1.6 Vpp,
-which thd.py prints as output_vpp. The 0.9 V row is the same command
-without --at.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 14 14 14 30
-
-   * - vocm
-     - THD -40 C
-     - 27 C
-     - 85 C
-     - output_vpp
-   * - 0.9 V
-     - -81.45 dB
-     - -76.96 dB
-     - -73.30 dB
-     - 1.5993 to 1.5997 V
-   * - 0.8227 V (worst sample)
-     - -85.98 dB
-     - -82.45 dB
-     - -79.27 dB
-     - 1.5997 to 1.5998 V
-   * - 0.9773 V (the same error upward)
-     - -74.33 dB
-     - -69.21 dB
-     - -65.45 dB
-     - 1.5982 to 1.5993 V
-
-With the worst sample's error, 1.6 Vpp still fits at 1.62 V and THD is
--79.27 dB at worst. An error of the same size upward misses the -66 dB
-limit at 85 C by 0.55 dB, and the -72 dB stretch row at 27 and 85 C. The
-margin upward is the stage-2 PMOS's source-drain voltage. No row of the
-sign-off runs this case, and it stays open under cm_accuracy in
-signoff/pending (design review, finding F14).
+A SAR ADC's successive samples can sit a full scale apart. A step of the
+outputs from -0.8 V to +0.8 V differential, with the sampling capacitors
+starting at -0.8 V, settles to 0.8 mV (0.1 % of the 0.8 V output step) in
+108 to 134 ns at the trimmed code over every corner and temperature
+(row fullscale_settling, at most 250 ns; worst at ss_cold, 85 C).
 
 The 0.8 V step settles without ringing at typical and at the slowest corner
 of the step bench.
@@ -332,7 +305,7 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 976c289, are below.
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit @CI@, are below.
 
 .. list-table::
    :header-rows: 1
@@ -361,17 +334,53 @@ The flow's figures, from the signoff run that .ci/run made on a clean clone of c
 =========
 
 The OTA core (stage 1, both stage-2 halves, the CMFB and both trim banks) is
-drawn by a Magic Tcl script (layout/ota.tcl and one file a sub-block) from
-the kit's device generators, with every wire an explicit rectangle of the
-script. It measures 236.8 x 82.9 um. The floorplan is mirror-symmetric about
-the vertical axis. The input pair is one row of sixteen w = 5 um fingers in
-A B B A A B B A pairs with a dummy at each end, over its tail, and the
-stage-1 loads and cascodes are interdigitated in one n-well above it. The
-stage-2 halves sit on either side, and the trim banks are mirror images at
-the outer edges, each a block of unit MIM capacitors with Rz and the gates
-beside the o1 end. The CMFB cell sits on the axis below the trim-bit and
-supply buses. Every port is a metal label in the top cell. bias and feedback
-are not drawn.
+drawn by a Magic Tcl script (layout/ota.tcl and one file a sub-block, with
+the geometry primitives shared in layout/geometry.tcl) from the kit's
+device generators, with every wire an explicit rectangle of the script. It
+measures 270.6 x 84.7 um. The floorplan is mirror-symmetric about the
+vertical axis. The input pair is one row of sixteen w = 5 um fingers in
+A B B A B A A B pairs with a dummy at each end, and the stage-1 tail and
+the CMFB's split tails share the tail row below it. A closed p+ ring
+encloses the pair, the tail row and the CMFB error pair beside it. The
+stage-1 loads and the CMFB mirror are interdigitated in one n-well above
+the ring with their cascodes, their source resistors form one array with
+dummies, and the two averaging chains are interleaved in one array with
+dummies, a bypass MIM on each side with its bottom plate on its output.
+The stage-2 halves sit on either side, and the trim banks are mirror
+images at the outer edges, each a block of unit MIM capacitors with Rz,
+the gates and the off units' shunts beside the o1 end. Every port is a
+metal label in the top cell. bias and feedback are not drawn.
+
+Extracted capacitance of the matched net pairs (pairs bench, same run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair
+     - p side
+     - n side
+     - Mismatch
+   * - o1p, o1n (whole net)
+     - 110.55 fF
+     - 110.33 fF
+     - 0.21 %
+   * - outp, outn (whole net)
+     - 34.76 fF
+     - 34.76 fF
+     - 0.00 %
+   * - inp to o1p, inn to o1n
+     - 2.757 fF
+     - 2.659 fF
+     - 3.60 %
+   * - inp to o1n, inn to o1p
+     - 0.455 fF
+     - 0.500 fF
+     - 9.46 %
+   * - o1p to outp, o1n to outn
+     - 6.098 fF
+     - 6.098 fF
+     - 0.00 %
 
 .. image:: plots/ota_layout.png
 
@@ -408,21 +417,23 @@ folded to half of the stated 1 MS/s sample rate (a 12-bit SAR converter
 that tracks for 250 ns in a 1 us period). The SNDR record has 16384 points
 and a 1.6 Vpp tone on the coherent bin nearest 10 kHz (9.95 kHz).
 
-The settling of both steps is therefore a prediction. The 100 mV step
-through mid-rail agrees within 1.4 to 6.5 % at every corner and
-temperature. The 0.8 V step misses the 15 % of model_settling and
-model_settling_range at 27 C at every corner (19.3 to 22.5 %), because the
-model overshoots by 0.06 to 0.10 % where the transistors overshoot by 0.19
-to 0.23 % and settle only when that peak decays into the 0.1 % band. These
-rows stay open in signoff/pending. The document "riecomp error and noise
-model" gives the parameters of every point.
+The settling of both steps is therefore a prediction. The model's
+overshoot is lower than the transistors' at every point. Where the
+transistors' overshoot passes the 0.1 % band and the model's does not,
+the transistors settle only when the overshoot decays back into the band:
+the 0.8 V step misses the 15 % of model_settling (ff_hot) and
+model_settling_range at four points (19.3 to 22.3 %), and the 100 mV step
+misses model_small at three (20.0 to 25.4 %). The other points agree
+within 14.0 % and 8.8 %. These rows stay open in signoff/pending. The
+document "riecomp error and noise model" gives the parameters of every
+point.
 
 .. image:: plots/model.png
 
-The model's predictions at every corner and temperature, from `signoff sim
-signoff/riecomp.toml model --corner C` at commit 14d2e5e on the extracted
-ota, are below. The CI run of commit 976c289 printed the same figures. The lag a side is the output's distance behind the Miller
-capacitor while the pair slews.
+The model's predictions at every corner and temperature, from the model
+bench of the CI run of commit @CI@ on the extracted ota, are below. The
+lag a side is the output's distance behind the Miller capacitor while the
+pair slews.
 
 .. list-table::
    :header-rows: 1
@@ -443,111 +454,111 @@ capacitor while the pair slews.
    * - tt
      - -40 C
      - 4
-     - 22.59 V/us
-     - 31.9 mV
-     - 60.2 ns
-     - 64.8 ns
-     - 7.6 %
-     - 41.1 ns
-     - 42.6 ns
-     - 3.7 %
-     - 67.05 dB
+     - 22.85 V/us
+     - 31.0 mV
+     - 60.7 ns
+     - 66.2 ns
+     - 8.9 %
+     - 43.5 ns
+     - 45.8 ns
+     - 5.4 %
+     - 67.07 dB
    * - tt
      - 27 C
      - 4
-     - 22.60 V/us
-     - 43.2 mV
-     - 81.0 ns
-     - 65.4 ns
+     - 22.87 V/us
+     - 41.9 mV
+     - 77.5 ns
+     - 66.7 ns
+     - 14.0 %
+     - 59.6 ns
+     - 44.5 ns
+     - 25.4 %
+     - 66.01 dB
+   * - tt
+     - 85 C
+     - 4
+     - 22.99 V/us
+     - 49.6 mV
+     - 85.2 ns
+     - 68.8 ns
      - 19.3 %
-     - 63.8 ns
-     - 61.3 ns
-     - 4.0 %
-     - 65.97 dB
-   * - tt
-     - 85 C
-     - 4
-     - 22.73 V/us
-     - 51.3 mV
-     - 88.2 ns
-     - 80.0 ns
-     - 9.3 %
-     - 71.9 ns
-     - 70.1 ns
-     - 2.5 %
-     - 65.18 dB
+     - 68.5 ns
+     - 65.2 ns
+     - 4.7 %
+     - 65.26 dB
    * - ss_cold
      - -40 C
      - 3
-     - 21.62 V/us
-     - 28.8 mV
-     - 63.1 ns
-     - 68.2 ns
-     - 8.2 %
-     - 42.8 ns
-     - 45.6 ns
-     - 6.5 %
-     - 66.94 dB
+     - 21.86 V/us
+     - 27.6 mV
+     - 64.0 ns
+     - 70.3 ns
+     - 9.8 %
+     - 46.1 ns
+     - 50.1 ns
+     - 8.8 %
+     - 67.00 dB
    * - ss_cold
      - 27 C
      - 3
-     - 21.79 V/us
-     - 41.4 mV
-     - 85.1 ns
-     - 67.5 ns
-     - 20.7 %
-     - 67.6 ns
-     - 63.8 ns
-     - 5.5 %
-     - 65.78 dB
+     - 22.03 V/us
+     - 40.2 mV
+     - 81.0 ns
+     - 69.9 ns
+     - 13.7 %
+     - 62.9 ns
+     - 47.5 ns
+     - 24.6 %
+     - 65.91 dB
    * - ss_cold
      - 85 C
      - 3
-     - 22.00 V/us
-     - 50.5 mV
-     - 92.8 ns
-     - 85.0 ns
-     - 8.4 %
-     - 75.8 ns
-     - 73.2 ns
-     - 3.5 %
-     - 64.88 dB
-   * - ff_hot
-     - -40 C
-     - 5
-     - 24.03 V/us
-     - 36.2 mV
-     - 67.2 ns
-     - 58.4 ns
-     - 13.1 %
-     - 50.5 ns
-     - 48.0 ns
-     - 4.9 %
-     - 67.03 dB
-   * - ff_hot
-     - 27 C
-     - 5
-     - 23.84 V/us
-     - 46.8 mV
-     - 77.7 ns
-     - 60.2 ns
-     - 22.5 %
-     - 60.9 ns
-     - 59.8 ns
-     - 1.7 %
-     - 65.92 dB
-   * - ff_hot
-     - 85 C
-     - 5
-     - 23.82 V/us
-     - 54.3 mV
-     - 84.8 ns
-     - 79.7 ns
-     - 6.0 %
-     - 68.4 ns
+     - 22.25 V/us
+     - 48.9 mV
+     - 89.5 ns
+     - 70.6 ns
+     - 21.1 %
+     - 72.4 ns
      - 67.4 ns
-     - 1.4 %
-     - 65.04 dB
+     - 6.8 %
+     - 65.11 dB
+   * - ff_hot
+     - -40 C
+     - 5
+     - 24.29 V/us
+     - 35.5 mV
+     - 55.1 ns
+     - 58.9 ns
+     - 6.9 %
+     - 46.8 ns
+     - 37.4 ns
+     - 20.0 %
+     - 67.05 dB
+   * - ff_hot
+     - 27 C
+     - 5
+     - 24.11 V/us
+     - 45.6 mV
+     - 75.8 ns
+     - 60.8 ns
+     - 19.8 %
+     - 58.8 ns
+     - 57.4 ns
+     - 2.5 %
+     - 65.97 dB
+   * - ff_hot
+     - 85 C
+     - 5
+     - 24.07 V/us
+     - 52.2 mV
+     - 82.3 ns
+     - 64.0 ns
+     - 22.3 %
+     - 66.0 ns
+     - 64.9 ns
+     - 1.8 %
+     - 65.10 dB
 
-The SNDR is set by noise. The sampled noise is 252 to 313 uV rms, and the
-DC cubic puts the third harmonic 78 to 92 dB below the tone.
+The SNDR is set by noise. The sampled noise is 252 to 310 uV rms, and the
+DC cubic puts the third harmonic 80 to 93 dB below the tone.

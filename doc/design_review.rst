@@ -400,8 +400,10 @@ The design as signed off at commit bcaa1f2 was read again with its run
 folders, and the revised plan (output common-mode accuracy, full-scale
 headroom, power-down) with it. H1 to H5 and D5 are faults in figures that
 were signed off, P1 a fault in the revised plan's model. D1 to D4, D6 and
-P2 to P5 belong to circuits not built yet and stay open in
-signoff/pending until they are.
+P2 are built and covered by the rows and runs named in their rows, with
+figures from the CI run of commit @CI@ on the extracted core. P3 to P5
+belong to circuits not built yet and stay open in signoff/pending until
+they are.
 
 .. list-table::
    :header-rows: 1
@@ -434,11 +436,12 @@ signoff/pending until they are.
        closed-loop step. The model is compared on the 0.8 V step and on the
        100 mV step through mid-rail.
      - model bench, rows model_settling, model_settling_range and
-       model_small at every corner and temperature. The 100 mV step meets
-       model_small everywhere. The 0.8 V step misses 15 % at 27 C at every
-       corner (19.3 to 22.5 %), so model_settling at tt and
-       model_settling_range stay open in signoff/pending with three
-       recorded attempts
+       model_small at every corner and temperature. In the CI run of
+       commit @CI@ both steps miss 15 % where the transistors' overshoot
+       passes the 0.1 % band and the model's does not (0.8 V step 19.3 to
+       22.3 % at four points, 100 mV step 20.0 to 25.4 % at three), so
+       model_settling at ff_hot, model_settling_range and model_small stay
+       open in signoff/pending with three recorded attempts each
    * - H3
      - The release term was held at its bound where no release reached the
        overshoot. Under quarter_bias_reference at ff_hot the model read
@@ -500,48 +503,60 @@ signoff/pending until they are.
        About two thirds of the variance is the 20 um^2 reference of the
        1:4 CMFB mirror.
      - serious
-     - Not built yet: 1:1 mirror, more area, error pair at a higher
-       current (riecomp architecture, section 5).
-     - open (signoff/pending)
+     - 1:1 mirror (M11, M12 40/1), matched 4.9 kOhm res_high_po source
+       resistors under the loads and the mirror, the error pair at 20 uA
+       a side with its degeneration halved. Sigma 10.22 mV at tt, worst
+       sample 23.2 mV; 11.52 mV at ss, -40 C.
+     - row cm_error (sigma of 50 samples at most 12 mV, every corner);
+       `make cm-sigma` at ss_cold (run at commit 3392c53); row
+       thd_vocm_high
    * - D2
      - The CMFB mirror's reference is drawn 39 to 46 um from the loads it
        must match, and the split tails far from the stage-1 tail. A 1 mV
        threshold gradient between the CMFB cell and the core moves the
        output common mode by 10 to 13 mV.
      - serious
-     - Not built yet: the reference in the load row, the split tails in
-       the tail row.
-     - open (signoff/pending)
+     - M11 and M12 are fingers of the load row under its dummies, M13 and
+       M14 two-finger slots of the tail row beside M0.
+     - the drawn core (signoff/ota.toml, LVS); the mismatch run draws each
+       device on its own, so no row measures a gradient
    * - D3
      - The averaging resistors sit 48.7 um apart with no dummies, each
        bypass MIM over its resistor with its bottom plate on cm.
      - moderate
-     - Not built yet: one interleaved array with dummies, the MIMs beside
-       it with the bottom plate on the outputs.
-     - open (signoff/pending)
+     - One interleaved array of twenty-two segments with a dummy at each
+       end; a MIM on each side of it with its bottom plate on its output.
+       cm has 11.66 fF to vss.
+     - the drawn core (signoff/ota.toml, LVS); pairs bench (outp against
+       outn 34.76 fF each)
    * - D4
      - The input pair has no closed guard ring, pcasc runs over the pair,
        and the gate bars are placed unlike (inp to o1p 3.40 fF, inn to o1n
        2.53 fF).
      - moderate
-     - Not built yet: closed p+ ring, pcasc beside the rows, both bars
-       alike.
-     - open (signoff/pending)
+     - Closed p+ ring round the pair, its tail and the error pair; pcasc in
+       a column beside the rows; the gate lanes swap heights on the axis.
+       inp to o1p 2.757 fF, inn to o1n 2.659 fF (3.60 %).
+     - rows layout_gate_pair (at most 5 %) and layout_pairs (every pair at
+       most 10 %, 9.46 % at worst), pairs bench on the extracted core
    * - D6
      - At ss, 1.62 V, 85 C an output near 1.3 V leaves the stage-2 PMOS
        close to triode. A -0.8 V to +0.8 V differential output step takes
        215 ns to 0.1 % of the step and over 300 ns to within 0.8 mV.
      - serious
-     - Not built yet: a project row on the full-scale step, and the
-       headroom mended with the THD target.
-     - open (signoff/pending)
+     - M5 widened to 72/1; each off trim unit's plate tied to z by a small
+       nfet, since the floating plate went below vss and leaked through
+       the off switch at 85 C. The step settles in 133.7 ns at ss_cold,
+       85 C, and THD with vocm 36 mV high reads -73.79 dB there.
+     - rows fullscale_settling (at most 250 ns) and fullscale_swing, trim
+       bench at every corner and temperature; row thd_vocm_high
    * - P2
      - The plan's first common-mode target of 8 mV can't be reached: the
        mismatch run draws each device on its own, so placement does not
        move its sigma.
      - serious
      - The target is set from the THD need: sigma at most 12 mV at tt.
-     - open, with D1
+     - row cm_error, as D1
    * - P3
      - ota was to take only enb, the wrong polarity for PMOS pull-ups to
        vdd, and an NMOS pull-up stops a threshold below vdd.

@@ -97,13 +97,30 @@ that array with its bottom plate on its output. pcasc, cmo and d10 run in
 columns beside the rows, and the inp and inn gate lanes swap heights on the
 axis, so that both gate bars sit alike. The stage-2 halves are on either
 side, the trim banks are mirror images at the outer edges (each a block of
-unit MIM capacitors with Rz and the gates beside the o1 end), and the
-trim-bit and supply buses run across the bottom of the core. Every port of
+unit MIM capacitors with Rz and the gates beside the o1 end, and a shunt
+nfet above each bank pfet), and the trim-bit and supply buses run across
+the bottom of the core. M5 is drawn at 72/1 in eight fingers; stage2.tcl
+reads spice/stage2.sp back and stops if the two differ. Every port of
 ota is labelled on metal in the top cell, and so are o1p, o1n and the
 averaging node cm. The pair's sixteen fingers stay separate devices in the
 extracted netlist (build/extracted/ota.spice from `signoff extract
 signoff/ota.toml`, eight on inp and eight on inn), so each finger draws its
 own mismatch.
+
+The pairs bench (benches/pairs.py, rows layout_gate_pair and
+layout_pairs) reads each matched pair of nets from the netlist that Magic
+extracts from the drawn core, in the CI run of commit @CI@:
+
+| Pair | p side | n side | Mismatch |
+|---|---|---|---|
+| o1p, o1n (whole net to every other net) | 110.55 fF | 110.33 fF | 0.21 % |
+| outp, outn (whole net) | 34.76 fF | 34.76 fF | 0.00 % |
+| inp to o1p, inn to o1n (gate to drain) | 2.757 fF | 2.659 fF | 3.60 % |
+| inp to o1n, inn to o1p (cross) | 0.455 fF | 0.500 fF | 9.46 % |
+| o1p to outp, o1n to outn | 6.098 fF | 6.098 fF | 0.00 % |
+
+Before the redraw the gate-to-drain couplings were 3.40 and 2.53 fF. The
+averaging node cm has 11.66 fF to vss.
 
 `make layout` builds build/layout/ota.gds; `make layout-plot` redraws
 doc/plots/ota_layout.png from it with KLayout's Python ($PYTHON_EXE). The GDS
@@ -160,25 +177,32 @@ tone near 10 kHz, with the noise folded to half of 1 MS/s (a 12-bit SAR
 that tracks for 250 ns in a 1 us period; the specification states no
 sample rate). The model bench (benches/model.py) runs the block
 simulations and both transistor steps on the extracted ota and prints the
-model's settling and overshoot beside the transistors'. The 100 mV step
-agrees within 6.5 % everywhere. The 0.8 V step is 19 to 23 % short at
-27 C, where the transistors overshoot past the 0.1 % band and the model
-does not, so model_settling (tt) and model_settling_range stay open in
-signoff/pending. The document "riecomp error and noise model" (under doc/)
+model's settling and overshoot beside the transistors'. Its overshoot is
+lower than the transistors' at every point. Where the transistors'
+overshoot passes the 0.1 % band and the model's does not, the model
+settles at its first entry into the band and the transistors only when
+the overshoot decays back into it: the 0.8 V step is 19 to 22 % short at
+tt and ss_cold, 85 C and at ff_hot, 27 and 85 C, and the 100 mV step 20 to
+25 % short at tt and ss_cold, 27 C and at ff_hot, -40 C (CI run of commit
+@CI@). The other points agree within 14.0 % (0.8 V) and 8.8 % (100 mV).
+model_settling (ff_hot), model_settling_range and model_small stay open in
+signoff/pending after three recorded attempts each (design failure notes
+"Model short on the large step at 27 C" and "Model misses the small step
+where its overshoot meets the band"). The document "riecomp error and noise model" (under doc/)
 gives its equations, parameters and figures.
 
 ## 2. Results
 
 The rows below are the worst figures of the `signoff run` that .ci/run made
-on a clean clone of commit 976c289 (build/signoff/riecomp/spec/table.md and
+on a clean clone of commit @CI@ (build/signoff/riecomp/spec/table.md and
 build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
 and, where a row names them, -40, 27 and 85 C at each corner. The ota
 configuration ended SIGNOFF PASS. The riecomp configuration ended SIGNOFF
-OPEN: every row is met except model_settling and model_settling_range,
-which signoff/pending lists with their reason (section 1, Model). Every
-bench runs on the netlist that Magic extracts from the drawn ota (with
-wiring capacitance), with bias and feedback as schematics, which are not
-drawn; the step bench adds the trim register as kit cells. The ota
+OPEN: every row is met except model_settling, model_settling_range and
+model_small, which signoff/pending lists with their reason (section 1,
+Model). Every bench runs on the netlist that Magic extracts from the drawn
+ota (with wiring capacitance), with bias and feedback as schematics, which
+are not drawn; the step bench adds the trim register as kit cells. The ota
 configuration labels its cmfb_pm rows "layout". The riecomp configuration
 (kind models) labels every analog row "met on the schematic", although
 each run's cell netlist (cells.spice in the run's folder) holds ota as
@@ -188,41 +212,47 @@ typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| loop_pm | at least 60 deg | 69.99 deg | ff_hot, 85 C | extracted ota |
-| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5653 to 0.5725 | every corner | extracted ota |
-| cmfb_pm, worst code | at least 50 deg | 69.32 deg | ff_hot, 85 C | extracted ota (both configurations) |
-| settling, trimmed | at most 250 ns | 92.8 ns | ss_cold, 85 C | extracted ota |
-| thd, code 7, 1.6 Vpp measured | at most -66 dB | -73.30 dB | ss_cold, 85 C | extracted ota |
-| noise, worst code | at most 400 uV | 207.1 uV | ss_cold, 85 C | extracted ota (.noise) |
-| offset, sigma of 50 samples | at most 3 mV | 2.26 mV | tt | extracted ota |
-| supply_current | at most 1.2 mA | 0.300 mA | tt | extracted ota |
-| model_settling | at most 15 % | 19.28 %, missed | tt | model against extracted ota |
+| loop_pm | at least 60 deg | 70.46 deg | ff_hot, 85 C | extracted ota |
+| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5551 to 0.5633 | every corner | extracted ota |
+| cmfb_pm, worst code | at least 50 deg | 64.98 deg | ff_hot, 27 C | extracted ota (both configurations) |
+| settling, trimmed | at most 250 ns | 89.5 ns | ss_cold, 85 C | extracted ota |
+| thd, code 7, 1.6 Vpp measured | at most -66 dB | -77.19 dB | ss_cold, 85 C | extracted ota |
+| noise, worst code | at most 400 uV | 202.6 uV | ss_cold, 85 C | extracted ota (.noise) |
+| offset, sigma of 50 samples | at most 3 mV | 1.97 mV | tt | extracted ota |
+| supply_current | at most 1.2 mA | 0.322 mA | tt | extracted ota |
+| model_settling | at most 15 % | 22.28 %, missed | ff_hot | model against extracted ota |
 | trim_agreement | at most 0 codes | 0 | every corner | tester's procedure on the extracted ota |
-| function_tt, settling at code 4 | at most 250 ns | 81.0 ns | tt | extracted ota, register cells |
-| function_gain | 1.98 to 2.02 | 1.9858 | ff_hot | extracted ota, register cells |
-| cmfb_startup | at most 20 mV | 11.97 mV | ff_hot | extracted ota |
+| function_tt, settling at code 4 | at most 250 ns | 77.8 ns | tt | extracted ota, register cells |
+| function_gain | 1.98 to 2.02 | 1.9884 | ff_hot | extracted ota, register cells |
+| cmfb_startup | at most 20 mV | 3.00 mV | ff_hot | extracted ota |
 | logic_bench, failures | 0 | 0 | | RTL, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed register |
 | flow_setup, slow corner | at least 0 ns | 13.30 ns | ss, 100 C, 1.60 V | routed register |
 | flow_hold, fast corner | at least 0 ns | 0.197 ns | ff, -40 C, 1.95 V | routed register |
-| thd_stretch | at most -72 dB | -73.30 dB | ss_cold, 85 C | extracted ota |
-| sndr_stretch | at least 64 dB | 65.04 dB | ff_hot | model |
-| cmfb_crossover (project) | at most 0.5 | 0.456 | ff_hot, 85 C | extracted ota |
-| settling_small (project) | at most 250 ns | 75.8 ns | ss_cold, 85 C | extracted ota |
+| thd_stretch | at most -72 dB | -77.19 dB | ss_cold, 85 C | extracted ota |
+| sndr_stretch | at least 64 dB | 65.10 dB | ff_hot | model |
+| cm_error (project), sigma of 50 samples | at most 12 mV | 10.22 mV | tt | extracted ota |
+| thd_vocm_high (project), vocm 0.936 V | at most -70 dB | -73.79 dB | ss_cold, 85 C | extracted ota |
+| layout_gate_pair (project) | at most 5 % | 3.60 % | | extracted ota |
+| layout_pairs (project) | at most 10 % | 9.46 % | inp-o1n against inn-o1p | extracted ota |
+| fullscale_settling (project) | at most 250 ns | 133.7 ns | ss_cold, 85 C | extracted ota |
+| fullscale_swing (project) | 1.584 to 1.616 V | 1.5993 V | ff_hot, 85 C | extracted ota |
+| cmfb_crossover (project) | at most 0.5 | 0.427 | ff_hot, 85 C | extracted ota |
+| settling_small (project) | at most 250 ns | 72.4 ns | ss_cold, 85 C | extracted ota |
 | switch_ron (project) | at most 200 Ohm | 137.5 Ohm | ss_cold, 85 C | bench switch only |
-| thd_swing (project) | 1.584 to 1.616 V | 1.5993 V | ss_cold, 85 C | extracted ota |
+| thd_swing (project) | 1.584 to 1.616 V | 1.5994 V | ff_hot, 85 C | extracted ota |
 | thd_tracking (project) | at most 1 mV | 0.075 mV | ss_cold, 85 C | extracted ota |
-| startup_tracking (project) | at most 1 mV | 0.0002 mV | ss_cold | extracted ota |
+| startup_tracking (project) | at most 1 mV | 0.0003 mV | ss_cold | extracted ota |
 | trim_code (project) | 4 | 4 | every corner | extracted ota, register cells |
-| miller_span (project) | at least 1.65 | 2.622 | ff_hot | extracted ota |
-| miller_step (project) | at most 1.27 | 1.236 | ss_cold | extracted ota |
+| miller_span (project) | at least 1.65 | 2.586 | ff_hot | extracted ota |
+| miller_step (project) | at most 1.27 | 1.235 | ss_cold | extracted ota |
 | miller_monotonic (project) | 0 | 0 | every corner | extracted ota |
-| miller_dnl (project) | at most 0.5 LSB | 0.049 LSB | ff_hot | extracted ota |
-| model_settling_range (project) | at most 15 % | 22.51 %, missed | ff_hot, 27 C | model against extracted ota |
-| model_small (project) | at most 15 % | 6.54 % | ss_cold, -40 C | model against extracted ota |
-| model_settle_time (project) | at most 200 ns | 79.7 ns | ff_hot | model |
-| model_sndr (project) | at least 64 dB | 65.04 dB | ff_hot | model |
+| miller_dnl (project) | at most 0.5 LSB | 0.055 LSB | ff_hot | extracted ota |
+| model_settling_range (project) | at most 15 % | 22.28 %, missed | ff_hot, 85 C | model against extracted ota |
+| model_small (project) | at most 15 % | 25.41 %, missed | tt, 27 C | model against extracted ota |
+| model_settle_time (project) | at most 200 ns | 70.4 ns | ss_cold | model |
+| model_sndr (project) | at least 64 dB | 65.10 dB | ff_hot | model |
 
 The specification asks for thd and noise on the schematic. Once ota has its
 layout, signoff simulates every bench on the extracted ota, so these two
@@ -234,22 +264,22 @@ temperature. model_settle_time holds the model's predicted settling to
 the plan's design target at the slowest corner (200 ns, riecomp
 architecture, section 6). model_sndr holds the model's SNDR to the
 stretch row's 64 dB as a judged row. The tester's smallest decision
-margins are 0.261 mV at tt, 0.434 mV at ss_cold and 0.090 mV at ff_hot
-(128 repeats there), against a reading noise of about 0.3 mV. Every open
+margins are 0.151 mV at tt, 0.428 mV at ss_cold and 0.105 mV at ff_hot
+(109 repeats there), against a reading noise of about 0.3 mV. Every open
 item left in signoff/pending is listed in section 4.
 
 ### Trim
 
 Q of each code at the tester's conditions (27 C, 1.8 V), from the 50 mV
 step sweep that the trim, tester and model benches share, in the CI run of
-commit 976c289. A Q of 0 is printed for a code whose step has no
+commit @CI@. A Q of 0 is printed for a code whose step has no
 resolvable overshoot (Q at or below 0.5).
 
 | Corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Trimmed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.901 | 0.768 | 0.676 | 0.616 | 0.565 | 0.527 | 0 | 0 | 4 |
-| ss_cold | 0.842 | 0.717 | 0.630 | 0.573 | 0.525 | 0 | 0 | 0 | 3 |
-| ff_hot | 0.967 | 0.826 | 0.727 | 0.664 | 0.610 | 0.570 | 0.537 | 0 | 5 |
+| tt | 0.941 | 0.785 | 0.679 | 0.612 | 0.555 | 0 | 0 | 0 | 4 |
+| ss_cold | 0.869 | 0.723 | 0.623 | 0.560 | 0 | 0 | 0 | 0 | 3 |
+| ff_hot | 1.022 | 0.855 | 0.740 | 0.669 | 0.608 | 0.563 | 0.526 | 0 | 5 |
 
 Large-signal overshoot of the 0.8 V step at the trimmed code
 (trim.overshoot_pct, at the sampling capacitors), on the bootstrapped
@@ -257,12 +287,34 @@ switch, from the same run:
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 0.071 % | 0.187 % | 0.250 % |
-| ss_cold | 0.069 % | 0.221 % | 0.321 % |
-| ff_hot | 0.123 % | 0.230 % | 0.274 % |
+| tt | 0.041 % | 0.136 % | 0.179 % |
+| ss_cold | 0.036 % | 0.149 % | 0.231 % |
+| ff_hot | 0.100 % | 0.187 % | 0.201 % |
 
 The 2.8 % seen at ss, 1.62 V, -40 C with the first cut's transmission gate
 is gone: that switch cut one capacitor off near mid-rail.
+
+A SAR ADC's successive samples can sit a full scale apart. The trim bench
+also steps the outputs from -0.8 V to +0.8 V differential, with the
+sampling capacitors starting at -0.8 V, and reads the settling to 0.8 mV
+(0.1 % of the 0.8 V output step) at the trimmed code (row
+fullscale_settling, at most 250 ns; the measured step is held to 1.6 V
+within 1 % by fullscale_swing). From the same run:
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 112.4 ns | 122.1 ns | 128.9 ns |
+| ss_cold | 115.9 ns | 126.8 ns | 133.7 ns |
+| ff_hot | 108.2 ns | 117.3 ns | 124.3 ns |
+
+Two changes brought the step there from 403.8 ns at ss_cold, 85 C (trim
+bench on the schematic, at the commit that added the row; design review,
+finding D6). M5 went from 36/0.7 to 72/1, so it
+keeps its headroom with the rising output near 1.33 V. Each trim unit that
+is switched off now has its plate tied to z by a small nfet: left
+floating, the plate followed the output below vss and leaked through the
+off switch at 85 C (design failure note "Full-scale step tail from
+floating bank plates at 85 C").
 
 ### ADC switch
 
@@ -287,33 +339,31 @@ thd_tracking and startup_tracking).
 
 The offset run (`signoff sim signoff/riecomp.toml offset --corner tt
 --samples 50`, summarised by benches/offset_summary.py) prints each
-sample's output common-mode error as well. Over the 50 fixed-seed samples
-it has a mean of -4.8 mV, a sigma of 24.2 mV and a worst sample of
--77.3 mV (sample 39); the offset itself has a sigma of 2.26 mV. The
-degenerated error pair turns current-ratio mismatch between the stage-1
-tail, the split tails and the load mirror into this error.
+sample's output common-mode error as well, and row cm_error holds its
+sigma over the 50 fixed-seed samples to 12 mV at every corner. In the CI
+run of commit @CI@ at tt it has a mean of 1.7 mV, a sigma of 10.22 mV and
+a worst sample of 23.2 mV (sample 12); the offset itself has a sigma of
+1.97 mV. `make cm-sigma` runs the same bench at ss_cold (ss, 1.62 V,
+-40 C): at commit 3392c53 it read a mean of 2.2 mV, a sigma of 11.52 mV
+and a worst sample of 26.0 mV (sample 12). Before this design the review
+(finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at ss, -40 C,
+with a worst sample of -90.9 mV.
 
-The thd bench was run at ss_cold with vocm at 0.9 V and moved by the worst
-error either way (`signoff sim signoff/riecomp.toml thd --corner ss_cold
---at vocm=0.8227`, and 0.9773 V likewise, on a clone of commit 6614d7a with
-the extracted ota). Every point drives the outputs to a measured 1.6 Vpp,
-which thd.py prints as output_vpp. The 0.9 V row is the same command
-without --at.
+The error is the current-ratio mismatch among the stage-1 tail, the split
+tails, the CMFB mirror and the loads, divided by the common-mode loop's
+transconductance into o1. About two thirds of it came from the 20/1
+reference of a 1:4 mirror. The mirror is now 1:1 (M11, M12 40/1, the
+loads' size), every PMOS of the mirror and the loads stands on a matched
+4.9 kOhm res_high_po source resistor, and the error pair runs at 20 uA a
+side with its degeneration halved, so that the common-mode crossover
+stays where it was (row cmfb_crossover, 0.427 at worst).
 
-| vocm | THD -40 C | 27 C | 85 C | output_vpp |
-|---|---|---|---|---|
-| 0.9 V | -81.45 dB | -76.96 dB | -73.30 dB | 1.5993 to 1.5997 V |
-| 0.8227 V (worst sample) | -85.98 dB | -82.45 dB | -79.27 dB | 1.5997 to 1.5998 V |
-| 0.9773 V (the same error upward) | -74.33 dB | -69.21 dB | -65.45 dB | 1.5982 to 1.5993 V |
-
-With the worst sample's error, 1.6 Vpp still fits at 1.62 V and THD is
--79.27 dB at worst. An error of the same size upward misses the -66 dB
-limit at 85 C by 0.55 dB, and the -72 dB stretch row at 27 and 85 C. The
-margin upward is the stage-2 PMOS's source-drain voltage. No row of the
-sign-off runs this case, and it stays open under cm_accuracy in
-signoff/pending (design review, finding F14). The figures given here
-earlier were taken below full swing (design failure note "THD taken below
-full swing").
+Row thd_vocm_high runs the thd bench at ss_cold, 85 C (1.62 V, where the
+top of the swing has the least headroom) with vocm 36 mV high (0.936 V,
+three sigmas of the 12 mV limit) and the outputs at a measured 1.6 Vpp:
+-73.79 dB (output_vpp 1.5993 V), against -70 dB, in the same run. At
+vocm = 0.9 V the same corner reads -77.19 dB. The worst sample's error
+(23.2 mV at tt, 26.0 mV at ss_cold) lies inside the 36 mV of the row.
 
 ### Crossings
 
@@ -332,7 +382,9 @@ at -40, 27 and 85 C whatever the corner's own temperature.
 | ss_cold_rlow | ss | 1.62 V | low | -40 C |
 
 The run at commit 70e5388 met all 55 rows at every crossing, with no
-failed run, on the extracted ota. The tightest figures are below; the whole
+failed run, on the extracted ota. That run predates the 1:1 CMFB mirror,
+the 72/1 M5, the trim bank's shunts and the redrawn core, and the
+crossings have not been run again since. The tightest figures are below; the whole
 table is in crossings/results.md.
 
 | Row | Limit | Tightest at the crossings | Where |
@@ -384,19 +436,20 @@ and signoff/ota.limits.toml, unedited copies of the locked files). Only a
 last line of SIGNOFF PASS is signed off. While a row is missed and listed
 in signoff/pending, the last line is SIGNOFF OPEN. The ota configuration
 ends SIGNOFF PASS. The riecomp configuration ends SIGNOFF OPEN, because the
-model misses model_settling at tt and model_settling_range at 27 C
-(section 1, Model), both listed in signoff/pending. signoff/pending also
-holds items of the project's own, which signoff does not judge: the parts
-of the plan not built yet (the output common-mode accuracy, with the THD
-miss of section 2, the full-scale step and the powerdown pin), and the
-'tool:' item on signoff's netlist label (section 2).
+model misses model_settling at ff_hot, model_settling_range and
+model_small (section 1, Model), all listed in signoff/pending. signoff/pending also
+holds items of the project's own, which signoff does not judge: the
+benches' step size (the step, trim and model benches drive the source for
+a 0.777 V and a 97.1 mV output step, not 0.8 V and 100 mV), the part of
+the plan not built yet (the power-down pin), and the 'tool:' item on
+signoff's netlist label (section 2).
 
 - signoff/ota.toml judges the drawn core: DRC (the kit's KLayout deck and
   Magic's full rules), LVS (Magic and netgen), extraction, and cmfb_pm on
   the extracted core.
 - signoff/riecomp.toml judges the whole stage, with the extracted ota,
   against every row at tt, ss_cold and ff_hot, and the trim register's
-  logic and flow rows once. It also checks that the committed gate netlist
+  logic and flow rows and the extracted capacitance pairs once. It also checks that the committed gate netlist
   (rtl/riecomp_trim.spice) equals one built afresh.
 
 The main job runs the step bench at typical, prints its figures and writes
@@ -415,9 +468,9 @@ One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
 `make test`. It fails when signoff says FAIL, and passes on OPEN, when
 every missed row is listed in signoff/pending. On a clean clone of commit
-976c289, with an empty HOME, it took 10 min 9 s on 8 cores (38 min of CPU
-time), of which the riecomp configuration's spec check took 286 s and its
-faults 262 s. The 50 mV sweep at the tester's conditions depends on the
+@CI@, with an empty HOME, it took @WALL@ on 8 cores (@CPU@ of CPU
+time), of which the riecomp configuration's spec check took @SPEC@ and its
+faults @FAULTS@. The 50 mV sweep at the tester's conditions depends on the
 corner alone, so the trim, tester and model benches of one run share it
 (simulated once per corner, in tester_sweeps beside the bench folders),
 and the model bench computes a corner's own temperature once, since it is
@@ -456,6 +509,16 @@ tests/cases.
   known two-pole loops and their probe files, and the span, largest step,
   monotonicity and DNL of known banks in both orders, an oversized C0 among
   them. An inverted loop or a missing code must raise.
+- tests/test_pairs.py checks benches/pairs.py on a known extracted netlist
+  (tests/cases/pairs_ota.spice): each pair's capacitance, its mismatch, the
+  worst pair with its two sides in both orders, SPICE suffixes, and a missing
+  ota, a garbled capacitor, a missing coupling, an unclosed subcircuit or
+  two common-mode nets, which must raise.
+- tests/test_offset_summary.py checks benches/offset_summary.py on sample
+  folders of known figures: the mean, sigma and worst sample, the worst by
+  its size with the worst first or second, samples past 9 in their numeric
+  order, and a sample with a figure missing, garbled or given twice, or a
+  run with no samples, which must fail.
 - tests/test_characteristics.py checks the datasheet table's netlist labels:
   the model rows as the model, trim_agreement as the tester's procedure and
   the transistor rows as the extracted ota.

@@ -95,28 +95,28 @@ integral of S from fs/2 up.
 
 ## 3. Results
 
-The figures below come from `signoff sim signoff/riecomp.toml model
---corner C` for tt, ss_cold and ff_hot at commit 14d2e5e, on the extracted
-ota. The CI run of commit 976c289 printed the same figures. The parameters
+The figures below come from the model bench in the CI run of commit @CI@
+(`signoff run signoff/riecomp.toml`, the model folders of its spec
+check), at tt, ss_cold and ff_hot, on the extracted ota. The parameters
 are the following.
 
 | Corner | Temp | Code | fu, fit | p2 | Zero | pf | SR | Lag a side |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 4 | 13.14 MHz | 61.3 MHz | 968 MHz | 119.0 MHz | 22.59 V/us | 31.9 mV |
-| tt | 27 C | 4 | 11.41 MHz | 48.3 MHz | -4321 MHz | 120.7 MHz | 22.60 V/us | 43.2 mV |
-| tt | 85 C | 4 | 10.26 MHz | 42.0 MHz | -741 MHz | 119.9 MHz | 22.73 V/us | 51.3 mV |
-| ss_cold | -40 C | 3 | 12.67 MHz | 58.8 MHz | 355 MHz | 103.6 MHz | 21.62 V/us | 28.8 mV |
-| ss_cold | 27 C | 3 | 11.06 MHz | 45.4 MHz | 515 MHz | 105.5 MHz | 21.79 V/us | 41.4 mV |
-| ss_cold | 85 C | 3 | 9.98 MHz | 39.1 MHz | 876 MHz | 104.9 MHz | 22.00 V/us | 50.5 mV |
-| ff_hot | -40 C | 5 | 13.87 MHz | 62.9 MHz | -1051 MHz | 140.0 MHz | 24.03 V/us | 36.2 mV |
-| ff_hot | 27 C | 5 | 11.98 MHz | 50.7 MHz | -389 MHz | 142.1 MHz | 23.84 V/us | 46.8 mV |
-| ff_hot | 85 C | 5 | 10.71 MHz | 44.3 MHz | -262 MHz | 141.2 MHz | 23.82 V/us | 54.3 mV |
+| tt | -40 C | 4 | 13.37 MHz | 70.0 MHz | -6093 MHz | 120.0 MHz | 22.85 V/us | 31.0 mV |
+| tt | 27 C | 4 | 11.61 MHz | 52.7 MHz | -1137 MHz | 121.8 MHz | 22.87 V/us | 41.9 mV |
+| tt | 85 C | 4 | 10.44 MHz | 45.3 MHz | -607 MHz | 121.0 MHz | 22.99 V/us | 49.6 mV |
+| ss_cold | -40 C | 3 | 12.91 MHz | 70.7 MHz | 1066 MHz | 104.7 MHz | 21.86 V/us | 27.6 mV |
+| ss_cold | 27 C | 3 | 11.27 MHz | 51.5 MHz | 1504 MHz | 106.6 MHz | 22.03 V/us | 40.2 mV |
+| ss_cold | 85 C | 3 | 10.17 MHz | 43.3 MHz | 4754 MHz | 105.9 MHz | 22.25 V/us | 48.9 mV |
+| ff_hot | -40 C | 5 | 14.07 MHz | 67.7 MHz | -667 MHz | 141.2 MHz | 24.29 V/us | 35.5 mV |
+| ff_hot | 27 C | 5 | 12.16 MHz | 53.4 MHz | -379 MHz | 143.3 MHz | 24.11 V/us | 45.6 mV |
+| ff_hot | 85 C | 5 | 10.88 MHz | 46.6 MHz | -285 MHz | 142.3 MHz | 24.07 V/us | 52.2 mV |
 
 A negative zero frequency is a right-half-plane zero. With the summing
-nodes' pole taken out, the OTA's own zero lies at 260 MHz or beyond, and
+nodes' pole taken out, the OTA's own zero lies at 285 MHz or beyond, and
 either side, because Rz with its gate nearly equals 1/gm5. The lag a side,
 SR/p2 - tz SR - vr over two, is the output's distance behind the Miller
-capacitor while the pair slews. It is 29 to 54 mV, of which vr is 4 to
+capacitor while the pair slews. It is 28 to 52 mV, of which vr is 4 to
 8 mV, so the linear terms carry most of it. The design review (finding P1)
 explains its sign: o1 must move further for M5 to carry the load and
 Miller current than the drop across Rz.
@@ -125,39 +125,45 @@ The predictions against the transistors' own steps are below.
 
 | Corner | Temp | 0.8 V step, transistors | Model | Error | Overshoot, transistors / model | 100 mV step, transistors | Model | Error | Overshoot, transistors / model | SNDR |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 60.2 ns | 64.8 ns | 7.6 % | 0.071 / 0.008 % | 41.1 ns | 42.6 ns | 3.7 % | 0.081 / 0.032 % | 67.05 dB |
-| tt | 27 C | 81.0 ns | 65.4 ns | 19.3 % | 0.187 / 0.057 % | 63.8 ns | 61.3 ns | 4.0 % | 0.260 / 0.198 % | 65.97 dB |
-| tt | 85 C | 88.2 ns | 80.0 ns | 9.3 % | 0.250 / 0.104 % | 71.9 ns | 70.1 ns | 2.5 % | 0.367 / 0.323 % | 65.18 dB |
-| ss_cold | -40 C | 63.1 ns | 68.2 ns | 8.2 % | 0.069 / 0.005 % | 42.8 ns | 45.6 ns | 6.5 % | 0.088 / 0.020 % | 66.94 dB |
-| ss_cold | 27 C | 85.1 ns | 67.5 ns | 20.7 % | 0.221 / 0.060 % | 67.6 ns | 63.8 ns | 5.5 % | 0.316 / 0.200 % | 65.78 dB |
-| ss_cold | 85 C | 92.8 ns | 85.0 ns | 8.4 % | 0.321 / 0.121 % | 75.8 ns | 73.2 ns | 3.5 % | 0.458 / 0.352 % | 64.88 dB |
-| ff_hot | -40 C | 67.2 ns | 58.4 ns | 13.1 % | 0.122 / 0.032 % | 50.5 ns | 48.0 ns | 4.9 % | 0.166 / 0.129 % | 67.03 dB |
-| ff_hot | 27 C | 77.7 ns | 60.2 ns | 22.5 % | 0.230 / 0.097 % | 60.9 ns | 59.8 ns | 1.7 % | 0.351 / 0.340 % | 65.92 dB |
-| ff_hot | 85 C | 84.8 ns | 79.7 ns | 6.0 % | 0.274 / 0.140 % | 68.4 ns | 67.4 ns | 1.4 % | 0.432 / 0.443 % | 65.04 dB |
+| tt | -40 C | 60.7 ns | 66.2 ns | 8.9 % | 0.041 / 0.001 % | 43.5 ns | 45.8 ns | 5.4 % | 0.022 / 0.003 % | 67.07 dB |
+| tt | 27 C | 77.5 ns | 66.7 ns | 14.0 % | 0.136 / 0.024 % | 59.6 ns | 44.5 ns | 25.4 % | 0.148 / 0.087 % | 66.01 dB |
+| tt | 85 C | 85.2 ns | 68.8 ns | 19.3 % | 0.179 / 0.050 % | 68.5 ns | 65.2 ns | 4.7 % | 0.222 / 0.161 % | 65.26 dB |
+| ss_cold | -40 C | 64.0 ns | 70.3 ns | 9.8 % | 0.036 / 0.000 % | 46.1 ns | 50.1 ns | 8.8 % | 0.019 / 0.000 % | 67.00 dB |
+| ss_cold | 27 C | 81.0 ns | 69.9 ns | 13.7 % | 0.149 / 0.016 % | 62.9 ns | 47.5 ns | 24.6 % | 0.164 / 0.058 % | 65.91 dB |
+| ss_cold | 85 C | 89.5 ns | 70.6 ns | 21.1 % | 0.231 / 0.052 % | 72.4 ns | 67.4 ns | 6.8 % | 0.283 / 0.162 % | 65.11 dB |
+| ff_hot | -40 C | 55.1 ns | 58.9 ns | 6.9 % | 0.100 / 0.016 % | 46.8 ns | 37.4 ns | 20.0 % | 0.110 / 0.067 % | 67.05 dB |
+| ff_hot | 27 C | 75.8 ns | 60.8 ns | 19.8 % | 0.187 / 0.063 % | 58.8 ns | 57.4 ns | 2.5 % | 0.254 / 0.225 % | 65.97 dB |
+| ff_hot | 85 C | 82.3 ns | 64.0 ns | 22.3 % | 0.201 / 0.085 % | 66.0 ns | 64.9 ns | 1.8 % | 0.288 / 0.277 % | 65.10 dB |
 
-The 100 mV step, where the pair barely leaves its linear range, agrees
-within 1.4 to 6.5 % at every point, against the 15 % of the project row
-model_small. The 0.8 V step is a prediction at every point, since no
-parameter was fitted to it, and it misses 15 % at 27 C at every corner
-(19.3 to 22.5 %). There the transistors overshoot by 0.19 to 0.23 % and
-settle when the overshoot decays into the 0.1 % band, while the model
-overshoots by 0.06 to 0.10 % and settles at its first entry. The spec row
-model_settling (each corner's own temperature) is missed at tt, and
-model_settling_range at 27 C at every corner. Both stay open in
-signoff/pending. The failure note "Model short on the large step at 27 C"
-records the three attempts to close the gap and what the transistors'
-pins show.
+Neither step is fitted: both are predictions at every point. The model's
+overshoot is lower than the transistors' everywhere. Where the
+transistors' overshoot passes the 0.1 % band and the model's does not,
+the transistors settle only when the overshoot decays back into the band
+and the model at its first entry, and the error jumps past 15 %. That is
+the 0.8 V step at tt and ss_cold, 85 C and ff_hot, 27 and 85 C (19.3 to
+22.3 %), and the 100 mV step at tt and ss_cold, 27 C and ff_hot, -40 C
+(20.0 to 25.4 %), where the transistors' overshoot lies just above the
+band (0.110 to 0.164 %). At every other point the steps agree within
+14.0 % (0.8 V) and 8.8 % (100 mV). The spec row model_settling (each
+corner's own temperature) is missed at ff_hot, and model_settling_range
+and model_small at the points above. All three stay open in
+signoff/pending. The failure notes "Model short on the large step at
+27 C" and "Model misses the small step where its overshoot meets the
+band" record three attempts each. At tt, 27 C the fitted loop gain's
+phase margin is 71.72 deg against the measured 71.43 deg, and 3 % less
+p2 would give the model the transistors' overshoot of the 100 mV step.
 
-The model's SNDR is set by noise. The sampled noise is 252 to 313 uV rms
+The model's SNDR is set by noise. The sampled noise is 252 to 310 uV rms
 (kT/C of the two 2 pF capacitors alone is about 64 uV at 27 C). The DC
-cubic puts the third harmonic 78 to 92 dB below the tone, and the loop
+cubic puts the third harmonic 80 to 93 dB below the tone, and the loop
 gain's fall at 30 kHz lifts it by less than 2 dB. The stretch row
-sndr_stretch, taken at each corner's own temperature, reads 65.04 to
-66.94 dB, and the project row model_sndr holds the same 64 dB as a hard
-limit, since signoff reports a stretch row without judging it. The lowest SNDR over temperature, 64.88 dB at ss_cold and 85 C,
-is 0.9 dB above its 64 dB. The settling of model_settle_time is the
-model's prediction at each corner's own temperature, 65.4 to 79.7 ns
-against the 200 ns design target.
+sndr_stretch, taken at each corner's own temperature, reads 65.10 to
+67.00 dB, and the project row model_sndr holds the same 64 dB as a hard
+limit, since signoff reports a stretch row without judging it. The lowest
+SNDR over temperature, 65.10 dB at ff_hot and 85 C, is 1.1 dB above its
+64 dB. The settling of model_settle_time is the model's prediction at
+each corner's own temperature, 63.9 to 70.4 ns against the 200 ns design
+target.
 
 ## 4. Planted fault
 
