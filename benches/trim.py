@@ -202,9 +202,9 @@ def sweep(folder, head):
     return q_by_code, records
 
 
-def full_scale_gain(record, source_step):
-    """Gain from the source, read from the sampled output of a step of
-    source_step volts differential at the source."""
+def held_step(record):
+    """Time, sampled differential output, the output's level just before
+    the step and its final level, from a step record."""
     time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
     output = vectors["holdp"] - vectors["holdn"]
     before = time <= STEP_START
@@ -212,6 +212,13 @@ def full_scale_gain(record, source_step):
         raise measure.MeasureError(f"{record}: the record starts after the step")
     initial = (vectors["outp"] - vectors["outn"])[before][-1]
     final, _ = measure.final_level(time, output)
+    return time, output, initial, final
+
+
+def full_scale_gain(record, source_step):
+    """Gain from the source, read from the sampled output of a step of
+    source_step volts differential at the source."""
+    _, _, initial, final = held_step(record)
     gain = (final - initial) / source_step
     if not 1.5 < gain < 2.5:
         raise measure.MeasureError(f"{record}: gain {gain:.4g} from the source is not near two")
@@ -220,13 +227,7 @@ def full_scale_gain(record, source_step):
 
 def full_scale(record):
     """Measured size and settling time to FULL_BAND of the full-scale step."""
-    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
-    output = vectors["holdp"] - vectors["holdn"]
-    before = time <= STEP_START
-    if not before.any():
-        raise measure.MeasureError(f"{record}: the record starts after the step")
-    initial = (vectors["outp"] - vectors["outn"])[before][-1]
-    final, _ = measure.final_level(time, output)
+    time, output, initial, final = held_step(record)
     size = final - initial
     settle = measure.settling_time(time, output, STEP_START, band=FULL_BAND / abs(size), initial=initial)
     return size, settle

@@ -173,12 +173,7 @@ proc chain_positions {} {
 proc wire_average {} {
     global cmfb res
 
-    lassign $res(average,box) x1 y1 x2 y2
-    set ring_x [expr {$x2 + 0.9}]
-    set ring_y1 [expr {$y1 - 0.9}]
-    set ring_y2 [expr {$y2 + 0.9}]
-    tap_ring p [expr {-$ring_x}] $ring_y1 $ring_x $ring_y2
-    set cmfb(average_ring_y) $ring_y1
+    lassign [array_ring average] ring_x cmfb(average_ring_y)
 
     # dummy segments tied to the ring at both ends
     foreach k {0 21} sign {-1 1} {

@@ -270,6 +270,17 @@ proc place_arrays {} {
     }
 }
 
+# closed p+ tap ring 0.9 um round an array placed on the axis; returns
+# the x of its east side and the y of its south side
+proc array_ring {name} {
+    global res
+    lassign $res($name,box) x1 y1 x2 y2
+    set ring_x [expr {$x2 + 0.9}]
+    set ring_y1 [expr {$y1 - 0.9}]
+    tap_ring p [expr {-$ring_x}] $ring_y1 $ring_x [expr {$y2 + 0.9}]
+    return [list $ring_x $ring_y1]
+}
+
 proc head_center {name k end} {
     global res
     lassign $res($name,$k,$end) x1 y1 x2 y2

@@ -392,11 +392,7 @@ proc wire_loads {} {
 proc wire_source_resistors {} {
     global res stage1
 
-    lassign $res(rs,box) x1 y1 x2 y2
-    set ring_x [expr {$x2 + 0.9}]
-    set ring_y1 [expr {$y1 - 0.9}]
-    set ring_y2 [expr {$y2 + 0.9}]
-    tap_ring p [expr {-$ring_x}] $ring_y1 $ring_x $ring_y2
+    lassign [array_ring rs] ring_x ring_y1
     set stage1(rs_ring_y) $ring_y1
 
     foreach k {0 5} {
