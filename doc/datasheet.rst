@@ -130,7 +130,7 @@ e5b1fb4.
 The table gives every row of the specification and of the project, with
 its limit and the least, typical (tt, 27 C) and greatest figure over tt,
 ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
-figures come from the signoff run that .ci/run made on a clean clone of commit @CI@, and the curves below from the same run's folders
+figures come from the signoff run that .ci/run made on a clean clone of commit 0b07b94, and the curves below from the same run's folders
 (benches/plots.py). The OTA core is simulated as the netlist that Magic
 extracts from its layout, with wiring capacitance; bias and feedback are
 schematics. signoff's own table labels these rows "met on the schematic"
@@ -146,7 +146,7 @@ Under mismatch the output common mode moves as well. Over 50 fixed-seed
 samples at tt (the offset bench of the same run, row cm_error) its error
 from vocm has a mean of 1.7 mV, a sigma of 10.22 mV (limit 12 mV) and a
 worst sample of 23.2 mV. At ss, 1.62 V, -40 C (`make cm-sigma` at commit
-3392c53) the sigma is 11.52 mV and the worst sample 26.0 mV. With vocm
+e2bfc18) the sigma is 11.52 mV and the worst sample 26.0 mV. With vocm
 36 mV high (three sigmas of the limit) at ss, 1.62 V, 85 C, where the top
 of the swing has the least headroom, THD at a measured 1.6 Vpp is
 -73.79 dB (row thd_vocm_high, at most -70 dB), against -77.19 dB at
@@ -305,7 +305,7 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-The flow's figures, from the signoff run that .ci/run made on a clean clone of commit @CI@, are below.
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 0b07b94, are below.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ point.
 .. image:: plots/model.png
 
 The model's predictions at every corner and temperature, from the model
-bench of the CI run of commit @CI@ on the extracted ota, are below. The
+bench of the CI run of commit 0b07b94 on the extracted ota, are below. The
 lag a side is the output's distance behind the Miller capacitor while the
 pair slews.
 

@@ -401,7 +401,7 @@ folders, and the revised plan (output common-mode accuracy, full-scale
 headroom, power-down) with it. H1 to H5 and D5 are faults in figures that
 were signed off, P1 a fault in the revised plan's model. D1 to D4, D6 and
 P2 are built and covered by the rows and runs named in their rows, with
-figures from the CI run of commit @CI@ on the extracted core. P3 to P5
+figures from the CI run of commit 0b07b94 on the extracted core. P3 to P5
 belong to circuits not built yet and stay open in signoff/pending until
 they are.
 
@@ -437,7 +437,7 @@ they are.
        100 mV step through mid-rail.
      - model bench, rows model_settling, model_settling_range and
        model_small at every corner and temperature. In the CI run of
-       commit @CI@ both steps miss 15 % where the transistors' overshoot
+       commit 0b07b94 both steps miss 15 % where the transistors' overshoot
        passes the 0.1 % band and the model's does not (0.8 V step 19.3 to
        22.3 % at four points, 100 mV step 20.0 to 25.4 % at three), so
        model_settling at ff_hot, model_settling_range and model_small stay
@@ -508,7 +508,7 @@ they are.
        a side with its degeneration halved. Sigma 10.22 mV at tt, worst
        sample 23.2 mV; 11.52 mV at ss, -40 C.
      - row cm_error (sigma of 50 samples at most 12 mV, every corner);
-       `make cm-sigma` at ss_cold (run at commit 3392c53); row
+       `make cm-sigma` at ss_cold (run at commit e2bfc18); row
        thd_vocm_high
    * - D2
      - The CMFB mirror's reference is drawn 39 to 46 um from the loads it

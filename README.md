@@ -109,7 +109,7 @@ own mismatch.
 
 The pairs bench (benches/pairs.py, rows layout_gate_pair and
 layout_pairs) reads each matched pair of nets from the netlist that Magic
-extracts from the drawn core, in the CI run of commit @CI@:
+extracts from the drawn core, in the CI run of commit 0b07b94:
 
 | Pair | p side | n side | Mismatch |
 |---|---|---|---|
@@ -184,7 +184,7 @@ settles at its first entry into the band and the transistors only when
 the overshoot decays back into it: the 0.8 V step is 19 to 22 % short at
 tt and ss_cold, 85 C and at ff_hot, 27 and 85 C, and the 100 mV step 20 to
 25 % short at tt and ss_cold, 27 C and at ff_hot, -40 C (CI run of commit
-@CI@). The other points agree within 14.0 % (0.8 V) and 8.8 % (100 mV).
+0b07b94). The other points agree within 14.0 % (0.8 V) and 8.8 % (100 mV).
 model_settling (ff_hot), model_settling_range and model_small stay open in
 signoff/pending after three recorded attempts each (design failure notes
 "Model short on the large step at 27 C" and "Model misses the small step
@@ -194,7 +194,7 @@ gives its equations, parameters and figures.
 ## 2. Results
 
 The rows below are the worst figures of the `signoff run` that .ci/run made
-on a clean clone of commit @CI@ (build/signoff/riecomp/spec/table.md and
+on a clean clone of commit 0b07b94 (build/signoff/riecomp/spec/table.md and
 build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
 and, where a row names them, -40, 27 and 85 C at each corner. The ota
 configuration ended SIGNOFF PASS. The riecomp configuration ended SIGNOFF
@@ -272,7 +272,7 @@ item left in signoff/pending is listed in section 4.
 
 Q of each code at the tester's conditions (27 C, 1.8 V), from the 50 mV
 step sweep that the trim, tester and model benches share, in the CI run of
-commit @CI@. A Q of 0 is printed for a code whose step has no
+commit 0b07b94. A Q of 0 is printed for a code whose step has no
 resolvable overshoot (Q at or below 0.5).
 
 | Corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Trimmed |
@@ -341,10 +341,10 @@ The offset run (`signoff sim signoff/riecomp.toml offset --corner tt
 --samples 50`, summarised by benches/offset_summary.py) prints each
 sample's output common-mode error as well, and row cm_error holds its
 sigma over the 50 fixed-seed samples to 12 mV at every corner. In the CI
-run of commit @CI@ at tt it has a mean of 1.7 mV, a sigma of 10.22 mV and
+run of commit 0b07b94 at tt it has a mean of 1.7 mV, a sigma of 10.22 mV and
 a worst sample of 23.2 mV (sample 12); the offset itself has a sigma of
 1.97 mV. `make cm-sigma` runs the same bench at ss_cold (ss, 1.62 V,
--40 C): at commit 3392c53 it read a mean of 2.2 mV, a sigma of 11.52 mV
+-40 C): at commit e2bfc18 it read a mean of 2.2 mV, a sigma of 11.52 mV
 and a worst sample of 26.0 mV (sample 12). Before this design the review
 (finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at ss, -40 C,
 with a worst sample of -90.9 mV.
@@ -468,9 +468,9 @@ One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
 `make test`. It fails when signoff says FAIL, and passes on OPEN, when
 every missed row is listed in signoff/pending. On a clean clone of commit
-@CI@, with an empty HOME, it took @WALL@ on 8 cores (@CPU@ of CPU
-time), of which the riecomp configuration's spec check took @SPEC@ and its
-faults @FAULTS@. The 50 mV sweep at the tester's conditions depends on the
+0b07b94, with an empty HOME, it took 9 min 58 s on 8 cores (38 min of CPU
+time), of which the riecomp configuration's spec check took 286 s and its
+faults 264 s. The 50 mV sweep at the tester's conditions depends on the
 corner alone, so the trim, tester and model benches of one run share it
 (simulated once per corner, in tester_sweeps beside the bench folders),
 and the model bench computes a corner's own temperature once, since it is

@@ -95,7 +95,7 @@ integral of S from fs/2 up.
 
 ## 3. Results
 
-The figures below come from the model bench in the CI run of commit @CI@
+The figures below come from the model bench in the CI run of commit 0b07b94
 (`signoff run signoff/riecomp.toml`, the model folders of its spec
 check), at tt, ss_cold and ff_hot, on the extracted ota. The parameters
 are the following.

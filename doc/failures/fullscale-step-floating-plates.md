@@ -33,6 +33,6 @@ bench on the schematic), and the trimmed codes stay 4, 3 and 5. The wider
 M5 is kept because it lifts THD at ss_cold, 85 C with vocm at 0.936 V from
 -69.35 dB to -73.95 dB (thd bench on the schematic, both with the shunts).
 
-On the extracted core (CI run of commit @CI@) the step settles in
+On the extracted core (CI run of commit 0b07b94) the step settles in
 128.9 ns at tt, 133.7 ns at ss_cold and 124.3 ns at ff_hot, all at 85 C,
 which meets the fullscale_settling row (at most 250 ns) everywhere.

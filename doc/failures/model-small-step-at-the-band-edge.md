@@ -2,7 +2,7 @@
 
 With M5 at 72/1, the CMFB's 1:1 mirror and the trim bank's shunts, the
 typical part trims to Q = 0.555 in place of 0.565, and the 100 mV step's
-overshoot sits just above the 0.1 % band. In the CI run of commit 3392c53
+overshoot sits just above the 0.1 % band. In the CI run of commit 0b07b94
 (extracted ota) the model settles the 100 mV step 25.4 % early at tt,
 27 C, 24.6 % at ss_cold, 27 C and 20.0 % at ff_hot, -40 C (row
 model_small, at most 15 %). The other six points agree within 1.8 to
