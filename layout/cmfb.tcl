@@ -140,15 +140,7 @@ proc wire_rdeg {} {
     }
 
     foreach {k end net sign} {0 low s9 -1 2 high s10 1} {
-        lassign [head_center rdeg $k $end] x y
-        set column [expr {$sign * $cmfb(x_rdeg)}]
-        via1 $x $y
-        hwire m2 $y $x $column
-        via2 $column $y
-        set y_track [track_y tail $net $column]
-        vwire m3 $column $y $y_track
-        via2 $column $y_track
-        track_reach tail $net $column
+        head_to_track rdeg $k $end tail $net [expr {$sign * $cmfb(x_rdeg)}]
     }
 }
 

@@ -281,6 +281,19 @@ proc array_ring {name} {
     return [list $ring_x $ring_y1]
 }
 
+# an array's end contact out on m2 to a column, then on m3 to its net's
+# track of a device row
+proc head_to_track {name k end row net column} {
+    lassign [head_center $name $k $end] x y
+    via1 $x $y
+    hwire m2 $y $x $column
+    via2 $column $y
+    set y_track [track_y $row $net $column]
+    vwire m3 $column $y $y_track
+    via2 $column $y_track
+    track_reach $row $net $column
+}
+
 proc head_center {name k end} {
     global res
     lassign $res($name,$k,$end) x1 y1 x2 y2

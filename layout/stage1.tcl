@@ -404,15 +404,8 @@ proc wire_source_resistors {} {
 
     # source ends out to their columns, down to their tracks over the loads
     foreach {k end net sign} {1 low s11 -1 2 low s3 -1 3 high s4 1 4 high s12 1} {
-        lassign [head_center rs $k $end] x y
         set column [expr {$sign * [dict get $stage1(x_rs) [string map {4 3 12 11} $net]]}]
-        via1 $x $y
-        hwire m2 $y $x $column
-        via2 $column $y
-        set y_track [track_y load $net $column]
-        vwire m3 $column $y $y_track
-        via2 $column $y_track
-        track_reach load $net $column
+        head_to_track rs $k $end load $net $column
     }
 
     # vdd ends joined by m1 on each side, then down to the vdd rail
