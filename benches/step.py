@@ -37,12 +37,12 @@ def main():
         plot(time, output, arguments.start, settle, Path(arguments.plot))
 
 
-def figures(record, start):
-    """Settling time, gain from the input pins and overshoot of a record of
-    v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn) with the step at start."""
+def held(record, start):
+    """Time, vectors, differential output at the sampling capacitors and
+    the level before the step, of a record of v(inp) v(inn) v(outp)
+    v(outn) v(holdp) v(holdn) with the step at start."""
     time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
     output = vectors["holdp"] - vectors["holdn"]
-    source = vectors["inp"] - vectors["inn"]
 
     # The held sample carries the switch's charge injection, so the
     # previous level is read at the OTA outputs.
@@ -50,6 +50,15 @@ def figures(record, start):
     if not before.any():
         raise measure.MeasureError(f"{record}: the record starts after the step")
     initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    return time, vectors, output, initial
+
+
+def figures(record, start):
+    """Settling time, gain from the input pins and overshoot of a record of
+    v(inp) v(inn) v(outp) v(outn) v(holdp) v(holdn) with the step at start."""
+    time, vectors, output, initial = held(record, start)
+    source = vectors["inp"] - vectors["inn"]
+    before = time <= start
     settle = measure.settling_time(time, output, start, initial=initial)
     rise = measure.overshoot(time, output, start, initial=initial)
 

@@ -205,12 +205,7 @@ def sweep(folder, head):
 def held_step(record):
     """Time, sampled differential output, the output's level just before
     the step and its final level, from a step record."""
-    time, vectors = measure.read_vectors(record, ["inp", "inn", "outp", "outn", "holdp", "holdn"])
-    output = vectors["holdp"] - vectors["holdn"]
-    before = time <= STEP_START
-    if not before.any():
-        raise measure.MeasureError(f"{record}: the record starts after the step")
-    initial = (vectors["outp"] - vectors["outn"])[before][-1]
+    time, _, output, initial = step.held(record, STEP_START)
     final, _ = measure.final_level(time, output)
     return time, output, initial, final
 
