@@ -18,9 +18,9 @@ riecomp cmfb: common-mode loop gain at all eight codes
 .param code=0
 
 * the stage as riecomp wires it, with the common-mode loop opened
-xbias vdd vss ibias nbias ncasc pcasc bias
+xbias vdd vss ibias en nbias ncasc pcasc enb bias
 xota  vdd vss sump sumn outp outn vocm cmo cmi nbias ncasc pcasc
-+     t0 t0b t1 t1b t2 t2b ota
++     t0 t0b t1 t1b t2 t2b en enb ota
 xfb   inp inn sump sumn outp outn vss feedback
 vpr   cmi  cmo dc 0 ac 1
 ipr   0    cmo dc 0 ac 0

@@ -20,6 +20,7 @@
 .param ttrack=10n      tsample=1       tresume=2      tracking=0
 .param powerup=0       tramp=1n
 .param register=0
+.param tdisable=1      tenable=2       iref=10u
 
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 .param at_start={1-powerup}
@@ -31,8 +32,18 @@
 
 vdd   vdd   0 pwl(0 {at_start*vdd} {tramp} {vdd})
 vss   vss   0 0
-iref  vdd   ibias pwl(0 {at_start*10u} {tramp} 10u)
+iref  vdd   ibias pwl(0 {at_start*iref} {tramp} {iref})
 vocm  vocm  0 pwl(0 {at_start*vocm} {tramp} {vocm})
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+* en follows vdd, falls at tdisable and rises again at tenable, driven
+* through 200 Ohm as from the MCU's logic on the same supply.
+
+ven   ens   0 pwl(0 {at_start*vdd} {tramp} {vdd} {tdisable} {vdd} {tdisable+tedge} 0
++     {tenable} 0 {tenable+tedge} {vdd})
+ren   ens   en    200
 
 * ----------------------------------------------------------------------------
 * Inputs through the source impedance

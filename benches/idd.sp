@@ -11,7 +11,7 @@ riecomp idd: idle supply current at code 4
 .param vdd=1.8
 .param code=4
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 .control
 set num_threads=1

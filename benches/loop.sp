@@ -18,9 +18,9 @@ riecomp loop: differential loop gain at code 4
 .param code=4
 
 * the stage as riecomp wires it, with the outputs opened
-xbias vdd vss ibias nbias ncasc pcasc bias
+xbias vdd vss ibias en nbias ncasc pcasc enb bias
 xota  vdd vss sump sumn xp xn vocm cm cm nbias ncasc pcasc
-+     t0 t0b t1 t1b t2 t2b ota
++     t0 t0b t1 t1b t2 t2b en enb ota
 xfb   inp inn sump sumn outp outn vss feedback
 vprp  outp xp dc 0 ac 1
 vprn  outn xn dc 0 ac -1

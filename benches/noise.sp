@@ -19,7 +19,7 @@ riecomp noise: differential output noise, all eight codes
 * .noise refuses an input source without an AC value
 .param vac=1
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 * solver
 * Sparse is selected explicitly, because ngspice refuses .noise under KLU.

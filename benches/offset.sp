@@ -18,7 +18,7 @@ riecomp offset: output offset at code 4 with device mismatch
 * request the kit's mismatch models
 .param mc_mm_switch=1
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 .control
 set num_threads=1

@@ -22,9 +22,9 @@ riecomp open loop: slewing of the OTA with its input pins held
 .param tdown=20n    tdownwidth=22n
 .param tup=100n     tslew=44n
 
-xbias vdd vss ibias nbias ncasc pcasc bias
+xbias vdd vss ibias en nbias ncasc pcasc enb bias
 xota  vdd vss pinp pinn outp outn vocm cm cm nbias ncasc pcasc
-+     t0 t0b t1 t1b t2 t2b ota
++     t0 t0b t1 t1b t2 t2b en enb ota
 xfb   inp inn sump sumn outp outn vss feedback
 
 * pins held at the operating point

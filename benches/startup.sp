@@ -16,7 +16,7 @@ riecomp startup: power-up with the outputs at either rail, code 4
 .param code=4 powerup=1 tramp=1u ttrack=1.1u
 .param trelease=2u gforce=10m force=0
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 * forcing conductance, set by force and opened after the ramp
 vforce force 0 pwl(0 {force} {trelease} {force} {trelease+10n} 0)

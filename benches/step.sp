@@ -16,7 +16,7 @@ riecomp step: 0.4 V differential input step at code 4
 .param ttrack=10n tsample=30n tresume=50n
 .param register=1 twrite=4n
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 * ----------------------------------------------------------------------------
 * Trim register

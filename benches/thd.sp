@@ -22,7 +22,7 @@ riecomp thd: 1.6 Vpp differential output at 100 kHz, code 7
 .param vdd=1.8
 .param code=7 fsine=100k
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 * accuracy
 * reltol 1e-4 and a 5 ns step limit, 2000 points a period. At reltol 1e-5

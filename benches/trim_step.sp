@@ -14,7 +14,7 @@ riecomp trim step: differential input step, code from the fixture
 .param code=4 vin_start=-0.2 vin_end=0.2 tstep=50n
 .param ttrack=10n tsample=30n tresume=50n
 
-xdut  vdd vss inp inn outp outn vocm ibias t0 t0b t1 t1b t2 t2b riecomp
+xdut  vdd vss inp inn outp outn vocm ibias en t0 t0b t1 t1b t2 t2b riecomp
 
 .control
 set num_threads=1
