@@ -2,8 +2,9 @@
 # ota.tcl : drawn ota core, Magic batch script
 # ----------------------------------------------------------------------------
 # Runs from build/layout and writes ota.gds there. Devices come from the
-# kit's generators with their guard rings off. Taps, wells and every wire
-# are painted below as explicit rectangles, m2 running across and m3 up.
+# kit's generators with their guard rings off, except the small power-down
+# devices. Taps, wells and every wire are painted below as explicit
+# rectangles, m2 running across and m3 up.
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir geometry.tcl]
@@ -372,7 +373,7 @@ source [file join $layout_dir trim_bank.tcl]
 # ----------------------------------------------------------------------------
 # Rails and buses
 # ----------------------------------------------------------------------------
-# Bias and trim buses run under the whole macro, supplies lowest.
+# Bias, trim and enable buses run under the whole macro, supplies lowest.
 
 set rails(x_vdd) 52.4
 set rails(x_well) 53.0
@@ -380,7 +381,8 @@ set rails(x_well) 53.0
 set buses {
     pcasc -29.6  ncasc -30.4  nbias -31.2
     t0    -32.0  t0b   -32.8  t1    -33.6  t1b -34.4  t2 -35.2  t2b -36.0
-    vss   -37.0  vdd   -38.0
+    en    -36.8  enb   -37.6
+    vss   -38.6  vdd   -39.6
 }
 
 proc bus_y {net} {
@@ -525,7 +527,7 @@ proc wire_banks {} {
         hwire m2 $y_pin $x $x_pin
 
         # gate pins, m2 stub down to an m3 drop
-        foreach net {t0 t0b t1 t1b t2 t2b} {
+        foreach net {t0 t0b t1 t1b t2 t2b en} {
             lassign [pin $name $net] layer x1 y1 x2 y2
             set x [expr {($x1 + $x2) / 2.0}]
             set y_stub [expr {$y1 - 0.7}]
@@ -537,7 +539,7 @@ proc wire_banks {} {
 
         # supplies, an m3 drop in the widest gap between the gate drops
         set drops {}
-        foreach net {t0 t0b t1 t1b t2 t2b} {
+        foreach net {t0 t0b t1 t1b t2 t2b en} {
             lappend drops [lindex [pin_center $name $net] 0]
         }
         foreach net {vdd vss} {
@@ -561,6 +563,124 @@ proc wire_banks {} {
 }
 
 # ----------------------------------------------------------------------------
+# Power-down devices
+# ----------------------------------------------------------------------------
+# Each is a generator cell in its own guard ring, placed by the ring's
+# centre. Offsets from that centre are the generator's: stripes at +-0.22
+# with their middle 0.18 up (pfet 0.42/0.15) or 0.155 up (nfet 1/0.15), gate
+# pad 0.35 or 0.62 down, ring bars at +-0.865 or +-1.13. The o1 pull-ups sit
+# in the well pocket between M5 and the core's columns, level with M5's
+# gate bar; the cmi pull-up shares the east pocket and the nbias pull-down
+# stands between the west nbias column and the pair ring's vss column.
+
+set powerdown(x_o1)    40.2
+set powerdown(y_o1)    21.4
+set powerdown(x_cmi)   37.6
+set powerdown(x_nbias) -31.8
+set powerdown(y_nbias) -20.0
+
+proc switch_cell {device w args} {
+    return [generate $device w $w l 0.15 nf 1 topc 0 botc 1 {*}$args]
+}
+
+proc make_powerdown_devices {} {
+    switch_cell pfet_01v8 0.42 viagb 0 viagt 100
+    switch_cell nfet_01v8 1 viagb 100
+}
+
+proc place_switch {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# Pull-up on o1 of one side: drain joined on m1 to the inner end of M5's
+# gate bar, source and ring up to the vdd rail, gate down a column to en.
+proc draw_o1_pullup {side sign} {
+    global powerdown dev stage1
+    set x [expr {$sign * $powerdown(x_o1)}]
+    set y $powerdown(y_o1)
+    place_switch [switch_cell pfet_01v8 0.42 viagb 0 viagt 100] $x $y
+
+    # drain to the gate bar
+    set name source$side
+    set inner [expr {$sign < 0 ? $dev($name,nf) : 1}]
+    lassign $dev($name,bottom,$inner) x1 y1 x2 y2
+    set x_bar [expr {$sign < 0 ? $x2 + 0.06 : $x1 - 0.06}]
+    rect m1 $x_bar [expr {$y1 - 0.03}] [expr {$x + $sign * 0.22}] [expr {$y2 + 0.03}]
+
+    # source to the rail
+    vwire m1 [expr {$x - $sign * 0.22}] [expr {$y + 0.18}] $stage1(y_vdd) 0.23
+
+    # gate
+    set y_via [expr {$y - 1.35}]
+    via1 $x [expr {$y - 0.35}] flat
+    vwire m2 $x [expr {$y - 0.35}] $y_via
+    via2 $x $y_via
+    vwire m3 $x $y_via [bus_y en]
+    via2 $x [bus_y en]
+}
+
+# Pull-up on cmi, in the east pocket: drain up to the cmi track, which is
+# drawn out to it, gate on m2 from the o1n pull-up's gate.
+proc draw_cmi_pullup {} {
+    global powerdown stage1
+    set x $powerdown(x_cmi)
+    set y $powerdown(y_o1)
+    place_switch [switch_cell pfet_01v8 0.42 viagb 0 viagt 100] $x $y
+
+    set x_drain [expr {$x - 0.27}]
+    set y_cmi [track_y loadgate cmi $x_drain]
+    via1 $x_drain [expr {$y + 0.18}]
+    vwire m2 $x_drain [expr {$y + 0.18}] $y_cmi
+    track_reach loadgate cmi $x_drain
+
+    vwire m1 [expr {$x + 0.22}] [expr {$y + 0.18}] $stage1(y_vdd) 0.23
+
+    via1 $x [expr {$y - 0.35}] flat
+    hwire m2 [expr {$y - 0.35}] $x $powerdown(x_o1)
+
+    # one well under both pull-ups, whose own wells reach below the core's
+    rect nwell [expr {$x - 1.055}] [expr {$y - 1.13}] [expr {$powerdown(x_o1) + 1.055}] [expr {$y + 1.13}]
+}
+
+# Pull-down on nbias, west of the core: drain to the nbias column, source
+# and ring to the vss column of the pair ring, gate down to enb.
+proc draw_nbias_pulldown {} {
+    global powerdown core stage1
+    set x $powerdown(x_nbias)
+    set y $powerdown(y_nbias)
+    place_switch [switch_cell nfet_01v8 1 viagb 100] $x $y
+
+    set middle [expr {$y + 0.155}]
+    set x_nbias [expr {-$core(x_nbias)}]
+    set x_vss [expr {-$stage1(ring_x)}]
+    via1 [expr {$x - 0.27}] $middle
+    hwire m2 $middle $x_nbias [expr {$x - 0.27}]
+    via2 $x_nbias $middle
+
+    set y_ring [expr {$y - 1.13}]
+    foreach {x_from y_from} [list [expr {$x + 0.27}] $middle [expr {$x + 0.54}] $y_ring] {
+        via1 $x_from $y_from
+        hwire m2 $y_from $x_from $x_vss
+        via2 $x_vss $y_from
+    }
+
+    set y_via [expr {$y - 1.7}]
+    via1 $x [expr {$y - 0.62}] flat
+    vwire m2 $x [expr {$y - 0.62}] $y_via
+    via2 $x $y_via
+    vwire m3 $x $y_via [bus_y enb]
+    via2 $x [bus_y enb]
+}
+
+proc wire_powerdown {} {
+    draw_o1_pullup p -1
+    draw_o1_pullup n  1
+    draw_cmi_pullup
+    draw_nbias_pulldown
+}
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -578,7 +698,7 @@ proc label_ports {} {
     port_label cmo   m3 [expr {-$cmfb(x_cmo)}] 12.0    8
     port_label cmi   m2 0.0 [track_y loadgate cmi 0.0] 9
     set index 10
-    foreach net {nbias ncasc pcasc t0 t0b t1 t1b t2 t2b} {
+    foreach net {nbias ncasc pcasc t0 t0b t1 t1b t2 t2b en enb} {
         port_label $net m2 0.0 [bus_y $net] $index
         incr index
     }
@@ -598,6 +718,7 @@ proc draw_ota {} {
     make_cmfb_devices
     make_stage2_devices p -1
     make_stage2_devices n  1
+    make_powerdown_devices
     draw_trim_bank
 
     load ota
@@ -613,6 +734,7 @@ proc draw_ota {} {
     wire_core
     wire_supplies
     wire_banks
+    wire_powerdown
     foreach row {tail pair gate cascode drain load loadgate} {
         draw_tracks $row
     }

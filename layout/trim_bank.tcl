@@ -230,62 +230,73 @@ proc draw {} {
     # ------------------------------------------------------------------
     # Shunts of the off units, one above each pfet
     # ------------------------------------------------------------------
-    # Each small nfet ties its unit's plate (b_k) to z while the unit is
-    # off. Its gate is the pfet's gate (t_kb), taken up on m2 from the
-    # pfet's upper poly bar. The source (west stripe) rises to an m3 strip
-    # of z fed from the sheet's strip under the row; the drain (east
-    # stripe) runs on its own m2 track to the riser of its plate. The
-    # westernmost shunt takes the highest track, so no track crosses a
-    # drain. The rings tie to vss by an m1 strip from the top of xn2's
-    # ring. Offsets are those of the generator's cell (w 1, gate contact
-    # below): stripes at +-0.22, their middle 0.155 up, gate pad 0.62
-    # down, ring bar 1.13 down.
+    # Each unit's plate (b_k) returns to z through two nfets in series,
+    # drawn as the two fingers of one generator cell with the node between
+    # them on its middle stripe. The generator puts the two gate contacts
+    # on opposite ends, so the gates stay apart. The west finger is the
+    # shunt, its gate the pfet's gate (t_kb), taken up on m2 from the
+    # pfet's upper poly bar. The east finger is gated by en, which runs on
+    # m1 along the upper gate contacts and down beside Rz to its pin. The west stripe runs on its
+    # own m2 track to the riser of its plate, the east stripe rises to an m3
+    # strip of z fed from the sheet's strip under the row. The westernmost
+    # unit takes the highest track, so no track crosses a stripe. The rings
+    # tie to vss by an m1 strip from the top of xn2's ring. Offsets are
+    # those of the generator's cell (w 1, nf 2): stripes at 0 and +-0.48,
+    # gate pads at (-0.24, -0.775) and (0.24, 0.775), ring bar 1.285 down.
 
     set shunt_y [expr {$row_y + 5.6}]
     set z_y     [expr {$shunt_y + 1.6}]
+    set en_y    [expr {$shunt_y + 0.775}]
+    set en_x    [expr {$rz_x + 1.755}]
     set shunt_track {b0 2 b1 1 b2 0}
     set n2 [dict get $centers xn2]
     set z_x [expr {$n2 + [ring_half n 4] + 0.085 + $ring_gap + 0.65}]
-    set east 0.0
     foreach {instance pfet net} {xs0 xp0 b0 xs1 xp1 b1 xs2 xp2 b2} {
         set cx [dict get $centers $pfet]
-        set east $cx
-        place $instance nfet_01v8 $cx $shunt_y 0 \
-            w 1 l 0.15 nf 1 viagb 100 topc 0 botc 1
+        set sx [expr {$cx + 0.24}]
+        place $instance nfet_01v8 $sx $shunt_y 0 \
+            w 1 l 0.15 nf 2 viagb 100 topc 1 botc 1
 
-        # gate, from the pfet's upper poly bar
+        # shunt gate, from the pfet's upper poly bar
         via1 $cx [expr {$row_y + 2.82}] flat
-        via1 $cx [expr {$shunt_y - 0.62}] flat
-        vwire m2 $cx [expr {$row_y + 2.82}] [expr {$shunt_y - 0.62}]
+        via1 $cx [expr {$shunt_y - 0.775}] flat
+        vwire m2 $cx [expr {$row_y + 2.82}] [expr {$shunt_y - 0.775}]
 
-        # source to z
-        set sx [expr {$cx - 0.27}]
-        via1 $sx [expr {$shunt_y + 0.155}]
-        vwire m2 $sx [expr {$shunt_y + 0.155}] $z_y
-        hwire m2 $z_y [expr {$sx - 0.6}] $sx
-        via2 [expr {$sx - 0.6}] $z_y
+        # east stripe to z
+        set east [expr {$sx + 0.48}]
+        via1 $east $shunt_y
+        vwire m2 $east $shunt_y $z_y
+        via2 $east $z_y
 
-        # drain to the plate's riser
-        set dx [expr {$cx + 0.27}]
+        # west stripe to the plate's riser
+        set dx [expr {$sx - 0.48}]
         set ty [expr {$z_y + 0.9 + 0.7 * [dict get $shunt_track $net]}]
-        via1 $dx [expr {$shunt_y + 0.155}]
-        vwire m2 $dx [expr {$shunt_y + 0.155}] $ty
+        via1 $dx $shunt_y
+        vwire m2 $dx $shunt_y $ty
         hwire m2 $ty $dx [expr {[dict get $riser_x $net] - 0.05}]
         via2 [dict get $riser_x $net] $ty
+        set en_east [expr {$sx + 0.24}]
     }
 
     # z: up from the strip under the row (1.9 to 2.6, drawn below), then
     # east along the shunts
     vwire m3 $z_x 2.25 $z_y 0.5
-    hwire m3 $z_y $z_x [expr {$east - 0.87}] 0.5
+    hwire m3 $z_y $z_x $east 0.5
+
+    # en along the upper gate pads, down between Rz and xn0 to the pin
+    hwire m1 $en_y $en_x $en_east 0.23
+    vwire m1 $en_x $en_y 0.9 0.23
+    via1 $en_x 0.9
+    vwire m2 $en_x 0.16 0.9
 
     # rings to vss, through an mcon on the top bar of xn2's ring
     set ring_top [expr {$row_y + 3.285}]
+    set ring_bar [expr {$shunt_y - 1.285}]
     square viali $n2 $ring_top 0.085
     rect m1 [expr {$n2 - 0.145}] [expr {$ring_top - 0.175}] \
             [expr {$n2 + 0.145}] [expr {$ring_top + 0.175}]
-    vwire m1 $n2 $ring_top [expr {$shunt_y - 1.13}] 0.29
-    hwire m1 [expr {$shunt_y - 1.13}] $n2 $east 0.23
+    vwire m1 $n2 $ring_top $ring_bar 0.29
+    hwire m1 $ring_bar $n2 $sx 0.23
 
     # ------------------------------------------------------------------
     # Capacitor array
@@ -363,6 +374,7 @@ proc draw {} {
     label_rect o1  m2 0.0 [expr {[dict get $tracks o1] - 0.25}] 0.5 \
         [expr {[dict get $tracks o1] + 0.25}] 3
     label_rect out m2 0.0 [expr {$rz_y + 3.75}] 0.5 [expr {$rz_y + 4.25}] 4
+    label_rect en  m2 [expr {$en_x - 0.16}] 0.0 [expr {$en_x + 0.16}] 0.32 11
 
     snap $savesnap
     save trim_bank
@@ -370,8 +382,8 @@ proc draw {} {
 
 }
 
-# Ports: o1 and out on m2 at the west edge, t0 to t2b on m2 and vdd, vss on
-# m3 at the south edge. The cell's origin is its south-west corner.
+# Ports: o1 and out on m2 at the west edge, t0 to t2b and en on m2 and vdd,
+# vss on m3 at the south edge. The cell's origin is its south-west corner.
 proc draw_trim_bank {} {
     trim_bank::draw
 }

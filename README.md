@@ -74,7 +74,7 @@ layout/ota.tcl draws ota in Magic from the kit's device generators
 sub-block (layout/stage1.tcl, stage2.tcl, cmfb.tcl, trim_bank.tcl). All five
 draw through the rectangles, wires, vias, taps and labels of
 layout/geometry.tcl. Every wire is an explicit rectangle of the script; there
-is no router. The core is 270.6 x 84.7 um (ota.area_um2 = 22910 in the
+is no router. The core is 270.6 x 86.3 um (ota.area_um2 = 23342 in the
 `signoff run` of the ota configuration).
 
 ![ota layout](doc/plots/ota_layout.png)
@@ -97,9 +97,13 @@ that array with its bottom plate on its output. pcasc, cmo and d10 run in
 columns beside the rows, and the inp and inn gate lanes swap heights on the
 axis, so that both gate bars sit alike. The stage-2 halves are on either
 side, the trim banks are mirror images at the outer edges (each a block of
-unit MIM capacitors with Rz and the gates beside the o1 end, and a shunt
-nfet above each bank pfet), and the trim-bit and supply buses run across
-the bottom of the core. M5 is drawn at 72/1 in eight fingers; stage2.tcl
+unit MIM capacitors with Rz and the gates beside the o1 end, and above each
+bank pfet a shunt nfet in series with an nfet gated by en, the two fingers
+of one cell), and the trim-bit, enable and supply buses run across the
+bottom of the core. The o1 pull-ups sit in guard rings as mirror images
+beside the inner end of each M5's gate bar, the cmi pull-up beside the east
+one, and the nbias pull-down west of the averaging array between the nbias
+and vss columns. M5 is drawn at 72/1 in eight fingers; stage2.tcl
 reads spice/stage2.sp back and stops if the two differ. Every port of
 ota is labelled on metal in the top cell, and so are o1p, o1n and the
 averaging node cm. The pair's sixteen fingers stay separate devices in the
