@@ -401,9 +401,10 @@ folders, and the revised plan (output common-mode accuracy, full-scale
 headroom, power-down) with it. H1 to H5 and D5 are faults in figures that
 were signed off, P1 a fault in the revised plan's model. D1 to D4, D6 and
 P2 are built and covered by the rows and runs named in their rows, with
-figures from the CI run of commit 0b07b94 on the extracted core. P3 to P5
-belong to circuits not built yet and stay open in signoff/pending until
-they are.
+figures from the CI run of commit 0b07b94 on the extracted core. P3 and
+P5 are built with the power-down mode and covered by the powerdown bench,
+with figures from signoff sim on the extracted core at commit d94d22a. P4
+belongs to blocks not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -561,8 +562,16 @@ they are.
      - ota was to take only enb, the wrong polarity for PMOS pull-ups to
        vdd, and an NMOS pull-up stops a threshold below vdd.
      - serious
-     - ota takes en; the pull-ups are PMOS gated by en.
-     - open: power-down not built (signoff/pending)
+     - ota takes en and enb. The o1p, o1n and cmi pull-ups (in ota) and
+       the pcasc and pb0 pull-ups (in bias) are minimum pfet_01v8 gated by
+       en, nbias is pulled to vss by an nfet gated by enb, and the
+       reference path opens. Each bank shunt got an en-gated nfet in
+       series, because with o1 at vdd an off unit's lvt switch leaked
+       about 1 uA a side at ff, 85 C through its closed shunt.
+     - rows powerdown_current (at most 1 uA, worst 0.301 uA at ff_hot,
+       27 C) and powerdown_wake (at most 1000 ns, worst 309 ns at
+       ss_cold, -40 C), powerdown bench at every corner and temperature;
+       trim bench at tt (typical part still at code 4)
    * - P4
      - Once bias and feedback are drawn, faults patched into their
        schematics are no longer simulated.
@@ -576,4 +585,6 @@ they are.
      - serious
      - en high, low, then high, with the current read at a stated time
        after en falls.
-     - open: power-down not built (signoff/pending)
+     - powerdown bench (en falls at 2 us, current read 4.0 to 4.9 us
+       after); fault missing_o1_pullup, which reads 20.7 to 28.7 uA
+       and fails powerdown_current at every point
