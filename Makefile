@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: step test pytest signoff bench cm-sigma crossings layout layout-plot datasheet gates gates-build logic flow clean
+.PHONY: step test pytest signoff bench cm-sigma crossings trim-write layout layout-plot datasheet gates gates-build logic flow clean
 
 # ----------------------------------------------------------------------------
 # Main job: the step bench at typical, with its plot
@@ -91,6 +91,20 @@ signoff:
 
 crossings:
 	crossings/run.sh
+
+# ----------------------------------------------------------------------------
+# Trim writes while tracking, outside CI; writes characterisation/trim_write.md
+# ----------------------------------------------------------------------------
+# Runs on the extracted core, drawn afresh, or with SCHEMATIC=1 on
+# spice/ota.sp, e.g. make trim-write SCHEMATIC=1
+
+TRIM_WRITE_RUN := build/signoff/characterisation.sim.trim_write/spec/trim_write/tt
+trim-write:
+	$(if $(SCHEMATIC),,$(MAKE) layout)
+	$(SIGNOFF) sim characterisation/characterisation.toml trim_write --corner tt $(if $(SCHEMATIC),--schematic)
+	$(PYTHON) benches/trim_write.py --frequency 100e3 --folder $(TRIM_WRITE_RUN) \
+	    --table characterisation/trim_write.md --commit $$(git rev-parse --short HEAD) \
+	    --netlist $(if $(SCHEMATIC),schematic,extracted)
 
 # ----------------------------------------------------------------------------
 # Datasheet curves and table, from the run folders of a signoff run

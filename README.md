@@ -480,6 +480,12 @@ Other targets: `make logic` and `make flow` run the register's testbench
 and flow alone, `make gates` writes rtl/riecomp_trim.spice again,
 `make crossings` runs the crossings, and `make datasheet RUNS=... RUN=...`
 draws the datasheet's curves and table from a run's folders.
+`make trim-write` runs the trim_write bench of
+characterisation/characterisation.toml at tt, outside CI, and writes
+characterisation/trim_write.md (add SCHEMATIC=1 to simulate spice/ota.sp in
+place of the extracted core). The bench writes a code and resets the
+register while the stage tracks a 1.6 Vpp sine, and compares each run with
+one that holds the final code from the start.
 
 The tests check the measurement library, which is product code, and the
 benches' post scripts against known answers. Garbled, cut or missing
@@ -505,6 +511,10 @@ tests/cases.
   tracking error, a common-mode second harmonic that must not count, the
   1.584 to 1.616 V swing window at and past its edges, and a switch that
   holds in the analysed periods.
+- tests/test_trim_write.py checks trim_write.py on records of known glitch,
+  recovery and swing, the largest glitch of either sign in either order,
+  a reference on another time grid, and records that are missing,
+  garbled, cut short or at the wrong code or edges, which must raise.
 - tests/test_miller.py checks the Miller bench's capacitance ratios from
   known two-pole loops and their probe files, and the span, largest step,
   monotonicity and DNL of known banks in both orders, an oversized C0 among
@@ -557,6 +567,7 @@ designer could make:
 | rtl/ | trim register (SystemVerilog), its gate netlist and the netlist's generator |
 | flow/ | OpenROAD flow script, settings and constraints of the trim register |
 | crossings/ | configuration, script and recorded results of the crossings run |
+| characterisation/ | configuration of the benches run outside sign-off, and their generated results |
 | tests/ | pytest tests, the register's testbench (tests/logic), planted faults (tests/faults), self-made inputs (tests/cases) |
 | signoff/ | configurations, locked limits copies, open items |
 | doc/ | datasheet, model description, design review, design failures (doc/failures), plots |
