@@ -7,12 +7,11 @@ alterparam and tran stopped with "no such variable" and "TSTOP is invalid",
 because a vector belongs to the plot that was current when it was made,
 and each transient makes a new current plot. Each later wrdata then wrote
 the first run's data again, so all six records held the write at the
-peak. ngspice went on to the end of the control block, and `signoff sim`
-printed the AC figures and reported no failure (the deck had no post
-script yet).
+peak. `signoff sim` voids a run on such an ngspice error (a stand-in
+deck whose tran had no stop time exited 1 with it).
 
 Fix: the deck turns each time into a variable (`set stop_zero =
 $&stop_zero`) right after computing it, and later commands use
-`$stop_zero`. trim_write.py reads the clock and reset edges and the trim
-code of every record, so a record that repeats another run has the wrong
-edges or the wrong code and fails the post script.
+`$stop_zero`. trim_write.py also reads the clock and reset edges, the
+position of the edge on the sine and the trim code of every record, so a
+record that repeats another run fails the post script.
