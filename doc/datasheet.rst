@@ -33,7 +33,7 @@ The block diagram shows one side and the shared blocks.
    inn ─ Rin ─┬─ sumn ─────────┘      │ cmi = cmo          (mirror image) ┘
               └─ Rf ─ outp            │
                    CMFB: 2 x 140 kOhm averaging ─ degenerated lvt error pair ─ vocm
-   bias: ibias (10 uA) → diode mirrors → nbias, ncasc, pcasc
+   bias: ibias (10 uA) → diode mirrors → nbias, ncasc, pcasc      en → enb, power-down switches
 
 The stage is inverting on each side and cross-coupled, so the gain from
 (inp - inn) to (outp - outn) is +2.
@@ -64,7 +64,11 @@ The macro's ports are listed below.
      - output common-mode reference, a gate (no DC current)
    * - ibias
      - input
-     - 10 uA into the pin from a reference at vdd
+     - 10 uA into the pin from a reference at vdd; the path opens with en
+       low
+   * - en
+     - input
+     - enable, active high, a CMOS level on vdd (section 7)
    * - t0 t0b, t1 t1b, t2 t2b
      - input
      - trim bits and their complements, code 0 to 7, from the trim register
@@ -137,7 +141,7 @@ schematics. signoff's own table labels these rows "met on the schematic"
 although the core is extracted.
 Every row is met except model_settling (22.28 % at ff_hot),
 model_settling_range (22.28 % at ff_hot, 85 C) and model_small (25.41 % at
-tt, 27 C), all against 15 %, which stay open in signoff/pending. Section 8
+tt, 27 C), all against 15 %, which stay open in signoff/pending. Section 9
 gives the reason.
 
 .. include:: characteristics.rst
@@ -330,14 +334,140 @@ The flow's figures, from the signoff run that .ci/run made on a clean clone of c
      - 0
      - 0
 
-7. Layout
+A write or a reset while the stage tracks a signal switches bank units
+whose plates have followed the output. The table gives what a write of
+code 3 over code 4 (every bit flips) and a reset from code 4 do to the
+output at the sampling capacitors while it tracks a 1.6 Vpp, 100 kHz sine,
+each against a run that holds the final code from the start. The figures
+come from `make trim-write` at tt (1.8 V, 27 C) on the extracted core at
+commit 65e7ca0 (characterisation/trim_write.md). Recovery is timed from
+the edge at the register's pin until the difference stays within 0.8 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 15 14 15
+
+   * - Case
+     - Differential glitch
+     - Differential recovery
+     - Common-mode glitch
+     - Common-mode recovery
+     - Difference already at the edge
+   * - write 4 to 3, positive peak
+     - 243.1 mV
+     - 60.3 ns
+     - 94.6 mV
+     - 262.5 ns
+     - 0.010 mV
+   * - write 4 to 3, zero crossing
+     - 1.7 mV
+     - 18.0 ns
+     - 81.1 mV
+     - 276.2 ns
+     - 0.848 mV
+   * - reset 4 to 7, positive peak
+     - 174.9 mV
+     - 81.7 ns
+     - 63.3 mV
+     - 420.5 ns
+     - 0.042 mV
+   * - reset 4 to 7, zero crossing
+     - 3.6 mV
+     - 31.0 ns
+     - 56.3 mV
+     - 417.0 ns
+     - 2.423 mV
+
+At the peak a unit that is switched on moves its plate from the output to
+its o1, and the two sides move by different amounts in opposite
+directions, so the differential output takes most of the step. At a zero
+crossing both sides move alike and mostly the common mode is disturbed.
+The difference that was already there at the edge is the tracking error
+of the two codes, which differ at 100 kHz. The code should be written, and
+the register reset, between conversions, with no sample taken within
+450 ns after the edge. Other code changes, the other corners and a write
+while the ADC holds have not been run.
+
+7. Power-down
+=============
+
+en switches the driver off between conversions. It is an active-high CMOS
+level on the macro's own vdd. A signal from a lower logic supply must be
+level-shifted first, because a pull-up whose gate stops short of vdd is not
+fully off. With en low the reference path opens (the ibias pin rises to
+vdd and its current stops), nbias is pulled to vss, and pcasc, cmi, o1p and
+o1n are pulled to vdd, so every current source, the loads and both stage-2
+devices are off. The outputs are then held by the feedback network near
+the input common mode, and the ADC must not sample them.
+
+The sequence below is the one the powerdown bench runs, with 0.2 V
+differential held at the input from a 200 Ohm source and en driven through
+200 Ohm with 2 ns edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time
+     - Event
+   * - 0 to 2 us
+     - en high, the stage tracks the held input
+   * - 2 us
+     - en falls
+   * - 6.0 to 6.9 us
+     - supply current read (vdd and ibias pins, mean over the window)
+   * - 7 us
+     - en rises; wake-up is timed from here to the last time the
+       differential output at the sampling capacitors lies outside 0.1 %
+       of its level before en fell
+
+The figures below come from `signoff sim` of the powerdown bench on the
+extracted core at commit d94d22a, the worse of codes 0 and 7 at each
+point. The ibias reference is a PMOS mirror at vdd in the bench, so that
+the pin's compliance is real.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+   * - Supply current, en low, 4.0 to 4.9 us after en falls
+     - at most 1 uA
+     - 0.002 uA
+     - 0.045 uA
+     - 0.301 uA (ff_hot, 27 C)
+   * - Wake-up to 0.1 % of the held output
+     - at most 1000 ns
+     - 199 ns
+     - 249 ns
+     - 309 ns (ss_cold, -40 C)
+   * - Outputs while off
+     -
+     - 0.815 V
+     -
+     - 0.991 V
+
+The typical current (tt, 27 C) meets the design goal of 0.1 uA. In an
+operating point with en low at ff_hot, 85 C (schematic), 0.13 uA of the
+0.148 uA is the leakage of the two stage-2 devices with their gates at
+vdd. At tt, 85 C and ff_hot, 27 C the current at code 0 still
+falls through the reading window while the plates of the off trim units
+charge towards o1, so it is the figure at the stated time. Both figures
+are held by project rows (powerdown_current and powerdown_wake) at every
+corner and temperature in sign-off.
+
+8. Layout
 =========
 
 The OTA core (stage 1, both stage-2 halves, the CMFB and both trim banks) is
 drawn by a Magic Tcl script (layout/ota.tcl and one file a sub-block, with
 the geometry primitives shared in layout/geometry.tcl) from the kit's
 device generators, with every wire an explicit rectangle of the script. It
-measures 270.6 x 84.7 um. The floorplan is mirror-symmetric about the
+measures 270.6 x 86.3 um with its power-down devices (commit d75dcdc). The floorplan is mirror-symmetric about the
 vertical axis. The input pair is one row of sixteen w = 5 um fingers in
 A B B A B A A B pairs with a dummy at each end, and the stage-1 tail and
 the CMFB's split tails share the tail row below it. A closed p+ ring
@@ -388,7 +518,7 @@ The core is clean in the kit's KLayout DRC deck and in Magic's full rules
 (antenna rules are not run), and matches its schematic in netgen, in the
 signoff run of the ota configuration named in section 4.
 
-8. Model
+9. Model
 ========
 
 The error and noise model (riecomp/model.py) describes the closed stage by

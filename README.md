@@ -26,19 +26,19 @@ gain from the input pins is +2.
  inn ─ Rin ─┬─ sumn ─────────┘      │ cmi = cmo          (mirror image) ┘
             └─ Rf ─ outp            │
                  CMFB: 2 x 140 kOhm averaging ─ degenerated lvt error pair ─ vocm
- bias: ibias (10 uA) → diode mirrors → nbias, ncasc, pcasc
+ bias: ibias (10 uA) → diode mirrors → nbias, ncasc, pcasc      en → enb, power-down switches
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file under spice/.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.sp | reference diode for ibias, wide-swing NMOS reference, cascode bias diodes |
-| ota | spice/ota.sp | stage 1, two stage-2 halves, CMFB and two trim banks |
+| bias | spice/bias.sp | reference diode for ibias, wide-swing NMOS reference, cascode bias diodes; the enable inverter, a source switch under each NMOS on ibias, pull-ups on pb0 and pcasc |
+| ota | spice/ota.sp | stage 1, two stage-2 halves, CMFB and two trim banks; minimum pfet_01v8 pull-ups on o1p, o1n and cmi gated by en, and an nbias pull-down gated by enb |
 | stage1 | spice/stage1.sp | nfet_01v8_lvt pair 40/1 in 8 fingers, 40/2 tail, pfet_01v8_lvt loads 40/1 on 4.9 kOhm res_high_po source resistors, with 20/0.5 cascodes |
 | stage2 | spice/stage2.sp | pfet_01v8_lvt 72/1 common source, cascoded 80/2 NMOS sink, 90 uA |
 | cmfb | spice/cmfb.sp | res_high_po averaging (ten series segments a side, about 140 kOhm) with MIM bypass, bottom plate on the outputs; split-tail lvt error pair 40/1 at 20 uA a side with degeneration (three segments); 1:1 cascoded mirror, 40/1 on 4.9 kOhm source resistors |
-| trim_bank | spice/trim_bank.sp | Rz 1.66 kOhm (res_high_po), C0 of 4 units and 1, 2, 4 switched units of 202 fF (cap_mim_m3_1), lvt transmission gates at o1, and a small shunt that ties an off unit's plate to z |
+| trim_bank | spice/trim_bank.sp | Rz 1.66 kOhm (res_high_po), C0 of 4 units and 1, 2, 4 switched units of 202 fF (cap_mim_m3_1), lvt transmission gates at o1, and a small shunt that ties an off unit's plate to z through an nfet gated by en |
 | feedback | spice/feedback.sp | Rin one 8 kOhm unit, Rf two units in series, res_high_po 1.41 um wide |
 | riecomp | spice/riecomp.sp | the top level |
 
@@ -149,6 +149,77 @@ stock OpenROAD flow on sky130hd at the kit's slow (ss, 100 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty corners with 5 % derates and a 20 ns
 clock.
 
+The code is meant to be written once, on the tester, but a write or a
+reset while the stage tracks switches bank units whose plates have
+followed the output. `make trim-write` measures it at tt on the extracted
+core, against runs that hold the final code from the start, while the
+outputs track a 1.6 Vpp sine at 100 kHz (characterisation/trim_write.md,
+commit 65e7ca0). A write that flips every bit (code 4 to 3) at a full-scale
+peak disturbs the differential output at the sampling capacitors by
+243 mV, and a reset (code 4 to 7) by 175 mV, and both are back within
+0.8 mV in 60 and 82 ns. At a zero crossing the same write moves it by
+1.7 mV. The common mode moves by 56 to 95 mV wherever the edge falls and
+takes 276 ns after a write and 421 ns after a reset to come back within
+0.8 mV. A code should therefore be written between conversions, with no
+sample taken for 450 ns after the write or reset edge. Other codes,
+corners and a write while the ADC holds have not been run.
+
+### Power-down
+
+An MCU switches the driver off between conversions with en, an active-high
+CMOS level on the macro's own vdd (a signal from a lower logic supply must
+be level-shifted first, because a pull-up whose gate stops short of vdd is
+not fully off). Inside bias an inverter of kit devices makes enb.
+With en low every current source is off:
+
+| Node | Held at | By |
+|---|---|---|
+| ibias path | open, the pin rises to vdd | a source switch under each NMOS on ibias (bias) |
+| pb0, pcasc | vdd | pfet_01v8 pull-ups gated by en (bias) |
+| nbias | vss | nfet_01v8 pull-down gated by enb (ota) |
+| o1p, o1n, cmi | vdd | minimum pfet_01v8 pull-ups gated by en (ota) |
+| bank shunts | open | an nfet gated by en in series with each (trim_bank) |
+
+The stage-2 devices and the loads are then off, and the outputs are held
+by the feedback network near the input common mode. The o1 pull-ups are of
+minimum size because they load the Miller nodes. With them drawn, the
+typical part still trims to code 4 (Q 0.5548, trim bench at tt on the
+extracted core, commit d75dcdc). The shunts open in power-down because o1
+then sits at vdd, where an off unit's lvt switch has no gate drive left,
+and through a closed shunt it leaked about 1 uA a side into the output at
+ff, 85 C (design failure note "Power-down leakage through the off bank
+units at ff, 85 C").
+
+When en rises, bias comes up first and the common-mode loop then starts
+with o1 at vdd, as the startup bench covers from a rail. The powerdown
+bench (benches/powerdown.sp) runs the stage with 0.2 V held at the input
+from a 200 Ohm source, takes en low at 2 us and high again at 7 us through
+200 Ohm with 2 ns edges, as an MCU does between conversions, and feeds
+ibias from a PMOS mirror at vdd, so that the pin's compliance is real. It
+reads the current of the vdd and ibias pins together as its mean from 4.0
+to 4.9 us after en falls, and the wake-up from en rising until the
+differential output at the sampling capacitors stays within 0.1 % of the
+level it held before en fell. It runs code 0 and code 7 and prints the
+worse of each figure. On the extracted core (`signoff sim` of the powerdown
+bench at tt, ss_cold and ff_hot, commit d94d22a):
+
+| Corner | Current -40 C | Current 27 C | Current 85 C | Wake-up -40 C | Wake-up 27 C | Wake-up 85 C |
+|---|---|---|---|---|---|---|
+| tt | 0.002 uA | 0.045 uA | 0.285 uA | 261 ns | 249 ns | 239 ns |
+| ss_cold | 0.002 uA | 0.004 uA | 0.087 uA | 309 ns | 295 ns | 293 ns |
+| ff_hot | 0.008 uA | 0.301 uA | 0.152 uA | 220 ns | 199 ns | 220 ns |
+
+The typical figure, 0.045 uA at tt and 27 C, meets the plan's goal of
+0.1 uA. At tt, 85 C and ff_hot, 27 C the current at code 0 still falls
+through the reading window, as the plates of the off units charge towards
+o1, so the figure is that of its stated time. While the stage is off the
+outputs stay between 0.815 and 0.991 V. Rows powerdown_current (at most
+1 uA) and powerdown_wake (at most 1000 ns) hold both figures at every
+corner and temperature. A bench that started in power-down would hide a
+missing o1 pull-up, because o1 then floats to vdd on the loads' leakage
+anyway. The planted fault missing_o1_pullup leaves xq1p out, and the bench
+reads 20.7 to 28.7 uA under it.
+
 ### Production trim
 
 The tester bench (benches/tester.py) runs the production sequence at the
@@ -214,6 +285,14 @@ extracted by Magic. That label is signoff's, and stands as an open 'tool:'
 item in signoff/pending. The datasheet (under doc/) gives the least,
 typical and greatest figure of every row from the same run.
 
+The power-down mode came after that run. Its two rows are taken from
+`signoff sim` of the powerdown bench at every corner and temperature on
+the extracted core at commit d94d22a. With the power-down devices drawn,
+the trim bench at tt (commit d75dcdc, extracted core) still trims to code 4
+with Q 0.5548 and a loop phase margin of at least 71.06 deg, cmfb_pm reads
+67.75 deg at worst and the pairs bench 3.60 and 9.46 %. The other rows have
+not been rerun on that core outside CI.
+
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | loop_pm | at least 60 deg | 70.46 deg | ff_hot, 85 C | extracted ota |
@@ -257,6 +336,14 @@ typical and greatest figure of every row from the same run.
 | model_small (project) | at most 15 % | 25.41 %, missed | tt, 27 C | model against extracted ota |
 | model_settle_time (project) | at most 200 ns | 70.4 ns | ss_cold | model |
 | model_sndr (project) | at least 64 dB | 65.10 dB | ff_hot | model |
+| powerdown_current (project) | at most 1 uA | 0.301 uA | ff_hot, 27 C | extracted ota (signoff sim, d94d22a) |
+| powerdown_wake (project) | at most 1000 ns | 309 ns | ss_cold, -40 C | extracted ota (signoff sim, d94d22a) |
+
+The locked thd row now runs every corner at 1.62, 1.8 and 1.98 V. The
+figure above comes from the earlier row, which took each corner's own
+supply. At ff, 1.62 V, 85 C, where the top of the swing has the least
+headroom, the design review's run of the thd bench read -71.70 dB (finding
+G2, extracted core).
 
 The specification asks for thd and noise on the schematic. Once ota has its
 layout, signoff simulates every bench on the extracted ota, so these two
@@ -415,18 +502,19 @@ The top level, `riecomp`, has the ports below.
 | inp, inn | in | differential input, common mode 0.9 V, through 8 kOhm to the summing nodes |
 | outp, outn | out | differential output, 1.6 Vpp, into the ADC switch and 2 pF per side |
 | vocm | in | output common-mode reference, a gate (no DC current) |
-| ibias | in | 10 uA into the pin from a reference at vdd |
+| ibias | in | 10 uA into the pin from a reference at vdd; the path opens with en low |
+| en | in | enable, active high, a CMOS level on vdd; low switches every current off (section 1, Power-down) |
 | t0 t0b, t1 t1b, t2 t2b | in | trim bits and their complements from the trim register, code 0 to 7 |
 
 The leaf blocks have these ports. trim_bank adds vdd and vss to the plan's
-list for the bodies of its gates.
+list for the bodies of its gates, and en for its shunts.
 
 | Block | Ports |
 |---|---|
-| bias | vdd vss ibias nbias ncasc pcasc |
-| ota | vdd vss inp inn outp outn vocm cmo cmi nbias ncasc pcasc t0 t0b t1 t1b t2 t2b |
+| bias | vdd vss ibias en nbias ncasc pcasc enb |
+| ota | vdd vss inp inn outp outn vocm cmo cmi nbias ncasc pcasc t0 t0b t1 t1b t2 t2b en enb |
 | feedback | inp inn sump sumn outp outn vss |
-| trim_bank | vdd vss o1 out t0 t0b t1 t1b t2 t2b |
+| trim_bank | vdd vss o1 out t0 t0b t1 t1b t2 t2b en |
 
 cmo and cmi are joined in riecomp.sp, and only the benches keep them apart.
 In the drawn ota every port above is a metal label in the top cell.
@@ -444,9 +532,12 @@ model misses model_settling at ff_hot, model_settling_range and
 model_small (section 1, Model), all listed in signoff/pending. signoff/pending also
 holds items of the project's own, which signoff does not judge: the
 benches' step size (the step, trim and model benches drive the source for
-a 0.777 V and a 97.1 mV output step, not 0.8 V and 100 mV), the part of
-the plan not built yet (the power-down pin), and the 'tool:' item on
-signoff's netlist label (section 2).
+a 0.777 V and a 97.1 mV output step, not 0.8 V and 100 mV), the
+tester-conditions sweep that the trim, tester and model benches share, the
+parts of the plan not built yet (the headroom at the fast corner on the
+low supply, the model's nonlinear second stage, and the drawn bias,
+feedback and top level), and the 'tool:' item on signoff's netlist label
+(section 2).
 
 - signoff/ota.toml judges the drawn core: DRC (the kit's KLayout deck and
   Magic's full rules), LVS (Magic and netgen), extraction, and cmfb_pm on
@@ -511,6 +602,11 @@ tests/cases.
 - tests/test_startup.py checks the startup post script on known records of
   both starts, runs the bench's own control section in ngspice on known
   sources, and takes the worst start and side in every order.
+- tests/test_powerdown.py checks powerdown.py on records of a known mean
+  current (a ringing one among them), wake-up and output range, the worse
+  of the two codes with either one worse, and records with en not low
+  while the current is read, a held level off its window, or a missing,
+  garbled or cut record, which must raise.
 - tests/test_thd.py checks thd.py on records of known THD, swing and
   tracking error, a common-mode second harmonic that must not count, the
   1.584 to 1.616 V swing window at and past its edges, and a switch that
@@ -559,6 +655,7 @@ designer could make:
 | reversed_complement | the complement bits written in reversed order in the register's RTL | logic_bench, Icarus testbench |
 | reversed_complement_gates | the same patch, with the gate netlist written again (make gates) | trim_code, step bench |
 | quarter_bias_reference | the nbias reference device given the tail's size (spice/bias.sp), so every NMOS current source runs at a quarter of its current | model_sndr, model bench |
+| missing_o1_pullup | the o1p pull-up left out, in the layout script and the schematic alike; the core is redrawn, and LVS still matches | powerdown_current, powerdown bench |
 
 ## 5. Files
 
