@@ -144,6 +144,14 @@ model_settling_range (22.28 % at ff_hot, 85 C) and model_small (25.41 % at
 tt, 27 C), all against 15 %, which stay open in signoff/pending. Section 9
 gives the reason.
 
+That run predates the power-down mode. Its rows, powerdown_current and
+powerdown_wake, are given in section 7 from later runs of their bench, and
+the power-down devices drawn since then have been rerun at tt only in the
+trim, cmfb and pairs benches (section 8). The thd row of that run took
+each corner's own supply. It now runs every corner at 1.62, 1.8 and
+1.98 V, and at ff, 1.62 V, 85 C, where the top of the swing has the least
+headroom, the thd bench read -71.70 dB (design review, finding G2).
+
 .. include:: characteristics.rst
 
 Under mismatch the output common mode moves as well. Over 50 fixed-seed
@@ -516,7 +524,14 @@ Extracted capacitance of the matched net pairs (pairs bench, same run):
 
 The core is clean in the kit's KLayout DRC deck and in Magic's full rules
 (antenna rules are not run), and matches its schematic in netgen, in the
-signoff run of the ota configuration named in section 4.
+signoff run of the ota configuration named in section 4. With the power-down
+devices drawn (commit d75dcdc), `signoff run` of the ota configuration
+ended SIGNOFF PASS again (102 devices and 20 ports matched), and at tt the
+trim bench still trims the typical part to code 4 with Q 0.5548, cmfb_pm
+reads 67.75 deg at worst and the pairs bench 3.60 and 9.46 %. The o1
+pull-ups sit in guard rings beside the inner end of each M5 gate bar as
+mirror images, the cmi pull-up beside the east one, and the nbias
+pull-down west of the averaging array.
 
 9. Model
 ========
