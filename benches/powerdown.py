@@ -45,16 +45,11 @@ def wake_time(time, output, held, rise):
     errors = output[after] - held
     times = time[after]
     limit = BAND * abs(held)
-    outside = np.abs(errors) > limit
-    if not outside[0]:
+    if abs(errors[0]) <= limit:
         raise measure.MeasureError("the output is already at its held level when en rises")
-    if outside[-1]:
+    if abs(errors[-1]) > limit:
         raise measure.MeasureError(f"the output is not back at {held:.6g} V at the end of the record")
-
-    last = np.flatnonzero(outside)[-1]
-    level = np.copysign(limit, errors[last])
-    fraction = (level - errors[last]) / (errors[last + 1] - errors[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    crossing = measure.band_entry(times, errors, limit)
     if time[-1] - crossing < QUIET:
         raise measure.MeasureError(
             f"the output enters the band at {crossing:g} s, less than {QUIET:g} s before the record ends")

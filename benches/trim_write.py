@@ -129,18 +129,9 @@ def recovery(time, error, begin, band=BAND, hold=HOLD):
     band and stay there for at least hold, or it is too short to tell.
     """
     times, errors = after(time, error, begin)
-    outside = np.abs(errors) > band
-    if outside[-1]:
-        raise measure.MeasureError(
-            f"out of the {band * 1e3:g} mV band at the end of the record"
-            f" ({errors[-1] * 1e3:.3g} mV)")
-    if not outside.any():
+    crossing = measure.band_entry(times, errors, band)
+    if crossing is None:
         return 0.0
-
-    last = np.flatnonzero(outside)[-1]
-    level = np.copysign(band, errors[last])
-    fraction = (level - errors[last]) / (errors[last + 1] - errors[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
     if times[-1] - crossing < hold:
         raise measure.MeasureError(
             f"back in band at {crossing:g}, less than {hold * 1e9:g} ns before"

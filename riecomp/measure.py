@@ -202,6 +202,27 @@ def read_vectors(path, names, complex_values=False):
 # Step response
 # ----------------------------------------------------------------------------
 
+def band_entry(times, errors, limit):
+    """Time at which |errors| comes back within limit for the last time.
+
+    The crossing is interpolated linearly between samples. Returns None
+    where the errors never leave the band, and raises MeasureError where the
+    record ends out of it.
+    """
+    outside = np.abs(errors) > limit
+    if outside[-1]:
+        raise MeasureError(
+            f"out of the {limit * 1e3:.3g} mV band at the end of the record"
+            f" (error {errors[-1] * 1e3:.3g} mV)")
+    if not outside.any():
+        return None
+
+    last = np.flatnonzero(outside)[-1]
+    level = math.copysign(limit, errors[last])
+    fraction = (level - errors[last]) / (errors[last + 1] - errors[last])
+    return times[last] + fraction * (times[last + 1] - times[last])
+
+
 def settling_time(time, value, start, band=1e-3, initial=None, final=None):
     """Time from start after which |value - final| stays within band * |step|.
 
@@ -223,19 +244,9 @@ def settling_time(time, value, start, band=1e-3, initial=None, final=None):
     after = time > start
     times = np.concatenate(([start], time[after]))
     errors = np.concatenate(([np.interp(start, time, value)], value[after])) - final
-    outside = np.abs(errors) > limit
-    if outside[-1]:
-        raise MeasureError(
-            f"not settled at the end of the record (error {errors[-1]:.3g},"
-            f" band {limit:.3g})")
-    if not outside.any():
+    crossing = band_entry(times, errors, limit)
+    if crossing is None:
         return 0.0
-
-    # Last band crossing
-    last = np.flatnonzero(outside)[-1]
-    level = math.copysign(limit, errors[last])
-    fraction = (level - errors[last]) / (errors[last + 1] - errors[last])
-    crossing = times[last] + fraction * (times[last + 1] - times[last])
     if final_begin is not None and crossing >= final_begin:
         raise MeasureError(
             f"response leaves the band at {crossing:g}, inside the tail that gives"

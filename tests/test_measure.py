@@ -136,6 +136,24 @@ def test_settling_is_not_quantised_to_the_grid():
     assert not np.any(np.isclose(STEP_START + settling, time, rtol=0, atol=1e-12))
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_band_entry_interpolates_the_last_crossing(sign):
+    # error 5, 3, then a line from 3 down to -1 between 2 and 4 s: it last
+    # enters the 2 band at 2.5 s; the same with the sign flipped
+    times = np.array([0.0, 1.0, 2.0, 4.0, 5.0])
+    errors = sign * np.array([5.0, 3.0, 3.0, -1.0, 0.5])
+    assert measure.band_entry(times, errors, 2.0) == pytest.approx(2.5)
+
+
+def test_band_entry_of_errors_that_stay_inside_is_none():
+    assert measure.band_entry(np.arange(4.0), np.array([0.1, -0.2, 0.1, 0.0]), 0.5) is None
+
+
+def test_band_entry_rejects_a_record_that_ends_outside():
+    with pytest.raises(measure.MeasureError, match="end of the record"):
+        measure.band_entry(np.arange(3.0), np.array([0.0, 0.1, 0.9]), 0.5)
+
+
 # ----------------------------------------------------------------------------
 # Third-order step
 # ----------------------------------------------------------------------------
