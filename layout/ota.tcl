@@ -612,12 +612,7 @@ proc draw_o1_pullup {side sign} {
     vwire m1 [expr {$x - $sign * 0.22}] [expr {$y + 0.18}] $stage1(y_vdd) 0.23
 
     # gate
-    set y_via [expr {$y - 1.35}]
-    via1 $x [expr {$y - 0.35}] flat
-    vwire m2 $x [expr {$y - 0.35}] $y_via
-    via2 $x $y_via
-    vwire m3 $x $y_via [bus_y en]
-    via2 $x [bus_y en]
+    gate_to_bus $x [expr {$y - 0.35}] [expr {$y - 1.35}] en
 }
 
 # Pull-up on cmi, in the east pocket: drain up to the cmi track, which is
@@ -665,12 +660,16 @@ proc draw_nbias_pulldown {} {
         via2 $x_vss $y_from
     }
 
-    set y_via [expr {$y - 1.7}]
-    via1 $x [expr {$y - 0.62}] flat
-    vwire m2 $x [expr {$y - 0.62}] $y_via
+    gate_to_bus $x [expr {$y - 0.62}] [expr {$y - 1.7}] enb
+}
+
+# gate contact on m1 down to y_via on m2, then on m3 to a bus
+proc gate_to_bus {x y_gate y_via net} {
+    via1 $x $y_gate flat
+    vwire m2 $x $y_gate $y_via
     via2 $x $y_via
-    vwire m3 $x $y_via [bus_y enb]
-    via2 $x [bus_y enb]
+    vwire m3 $x $y_via [bus_y $net]
+    via2 $x [bus_y $net]
 }
 
 proc wire_powerdown {} {
