@@ -134,40 +134,39 @@ e5b1fb4.
 The table gives every row of the specification and of the project, with
 its limit and the least, typical (tt, 27 C) and greatest figure over tt,
 ss_cold and ff_hot and, where a row names them, -40, 27 and 85 C. The
-figures come from the signoff run that .ci/run made on a clean clone of commit 0b07b94, and the curves below from the same run's folders
+figures come from the signoff run that .ci/run made on a clean clone of commit 00c97ae, and the curves below from the same run's folders
 (benches/plots.py). The OTA core is simulated as the netlist that Magic
 extracts from its layout, with wiring capacitance; bias and feedback are
 schematics. signoff's own table labels these rows "met on the schematic"
 although the core is extracted.
-Every row is met except model_settling (22.28 % at ff_hot),
-model_settling_range (22.28 % at ff_hot, 85 C) and model_small (25.41 % at
+Every row is met except model_settling (22.37 % at ff_hot),
+model_settling_range (22.37 % at ff_hot, 85 C) and model_small (25.13 % at
 tt, 27 C), all against 15 %, which stay open in signoff/pending. Section 9
 gives the reason.
 
-That run predates the power-down mode. Its rows, powerdown_current and
-powerdown_wake, are given in section 7 from later runs of their bench, and
-the power-down devices drawn since then have been rerun at tt only in the
-trim, cmfb and pairs benches (section 8). The thd row of that run took
-each corner's own supply. It now runs every corner at 1.62, 1.8 and
-1.98 V, and at ff, 1.62 V, 85 C, where the top of the swing has the least
-headroom, the thd bench read -71.70 dB (design review, finding G2).
+The thd row runs every corner at 1.62, 1.8 and 1.98 V, and its worst
+point is ff, 1.62 V, 85 C, where the top of the swing has the least
+headroom. The power-down rows are described in section 7.
 
 .. include:: characteristics.rst
 
 Under mismatch the output common mode moves as well. Over 50 fixed-seed
 samples at tt (the offset bench of the same run, row cm_error) its error
-from vocm has a mean of 1.7 mV, a sigma of 10.22 mV (limit 12 mV) and a
-worst sample of 23.2 mV. At ss, 1.62 V, -40 C (`make cm-sigma` at commit
-e2bfc18) the sigma is 11.52 mV and the worst sample 26.0 mV. With vocm
-36 mV high (three sigmas of the limit) at ss, 1.62 V, 85 C, where the top
-of the swing has the least headroom, THD at a measured 1.6 Vpp is
--73.79 dB (row thd_vocm_high, at most -70 dB), against -77.19 dB at
-vocm = 0.9 V.
+from vocm has a mean of 2.2 mV, a sigma of 8.92 mV (limit 12 mV) and a
+worst sample of 22.6 mV. At ss, 1.62 V, -40 C (`make cm-sigma` at commit
+e2bfc18, before the power-down devices) the sigma was 11.52 mV and the
+worst sample 26.0 mV. With vocm 36 mV high (three sigmas of the limit) at
+ss, 1.62 V, 85 C, THD at a measured 1.6 Vpp is -73.80 dB (row
+thd_vocm_high, at most -70 dB), against -77.21 dB at vocm = 0.9 V. The
+top of the swing has less headroom still at ff, 1.62 V, 85 C (section 4,
+thd row). There the design review read -69.24 dB with vocm 36 mV high
+(finding G2), which sign-off does not run yet and signoff/pending lists
+(headroom).
 
 A SAR ADC's successive samples can sit a full scale apart. A step of the
 outputs from -0.8 V to +0.8 V differential, with the sampling capacitors
 starting at -0.8 V, settles to 0.8 mV (0.1 % of the 0.8 V output step) in
-108 to 134 ns at the trimmed code over every corner and temperature
+109 to 134 ns at the trimmed code over every corner and temperature
 (row fullscale_settling, at most 250 ns; worst at ss_cold, 85 C).
 
 The 0.8 V step settles without ringing at typical and at the slowest corner
@@ -193,8 +192,8 @@ the window.
 
 .. image:: plots/q_code.png
 
-The distortion at the worst point (ss_cold, 85 C, code 7) is mostly third
-harmonic.
+The distortion at ss_cold, 85 C and 1.62 V (code 7), the worst point of
+the stretch row, is mostly third harmonic.
 
 .. image:: plots/thd_spectrum.png
 
@@ -317,7 +316,7 @@ with 5 % early and late derates, at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners of the kit. The kit gives no 1.98 V
 Liberty file.
 
-The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 0b07b94, are below.
+The flow's figures, from the signoff run that .ci/run made on a clean clone of commit 00c97ae, are below.
 
 .. list-table::
    :header-rows: 1
@@ -429,8 +428,8 @@ differential held at the input from a 200 Ohm source and en driven through
        differential output at the sampling capacitors lies outside 0.1 %
        of its level before en fell
 
-The figures below come from `signoff sim` of the powerdown bench on the
-extracted core at commit d94d22a, the worse of codes 0 and 7 at each
+The figures below come from the powerdown bench in the signoff run named
+in section 4 (extracted core), the worse of codes 0 and 7 at each
 point. The ibias reference is a PMOS mirror at vdd in the bench, so that
 the pin's compliance is real.
 

@@ -200,8 +200,8 @@ reads the current of the vdd and ibias pins together as its mean from 4.0
 to 4.9 us after en falls, and the wake-up from en rising until the
 differential output at the sampling capacitors stays within 0.1 % of the
 level it held before en fell. It runs code 0 and code 7 and prints the
-worse of each figure. On the extracted core (`signoff sim` of the powerdown
-bench at tt, ss_cold and ff_hot, commit d94d22a):
+worse of each figure. On the extracted core, in the CI run of commit
+00c97ae:
 
 | Corner | Current -40 C | Current 27 C | Current 85 C | Wake-up -40 C | Wake-up 27 C | Wake-up 85 C |
 |---|---|---|---|---|---|---|
@@ -269,81 +269,76 @@ gives its equations, parameters and figures.
 ## 2. Results
 
 The rows below are the worst figures of the `signoff run` that .ci/run made
-on a clean clone of commit 0b07b94 (build/signoff/riecomp/spec/table.md and
+on a clean clone of commit 00c97ae (build/signoff/riecomp/spec/table.md and
 build/signoff/ota/spec/table.md of that run), over tt, ss_cold and ff_hot
-and, where a row names them, -40, 27 and 85 C at each corner. The ota
-configuration ended SIGNOFF PASS. The riecomp configuration ended SIGNOFF
-OPEN: every row is met except model_settling, model_settling_range and
-model_small, which signoff/pending lists with their reason (section 1,
-Model). Every bench runs on the netlist that Magic extracts from the drawn
-ota (with wiring capacitance), with bias and feedback as schematics, which
-are not drawn; the step bench adds the trim register as kit cells. The ota
-configuration labels its cmfb_pm rows "layout". The riecomp configuration
-(kind models) labels every analog row "met on the schematic", although
-each run's cell netlist (cells.spice in the run's folder) holds ota as
-extracted by Magic. That label is signoff's, and stands as an open 'tool:'
-item in signoff/pending. The datasheet (under doc/) gives the least,
-typical and greatest figure of every row from the same run.
-
-The power-down mode came after that run. Its two rows are taken from
-`signoff sim` of the powerdown bench at every corner and temperature on
-the extracted core at commit d94d22a. With the power-down devices drawn,
-the trim bench at tt (commit d75dcdc, extracted core) still trims to code 4
-with Q 0.5548 and a loop phase margin of at least 71.06 deg, cmfb_pm reads
-67.75 deg at worst and the pairs bench 3.60 and 9.46 %. The other rows have
-not been rerun on that core outside CI.
+and, where a row names them, -40, 27 and 85 C at each corner, and for thd
+1.62, 1.8 and 1.98 V as well. The ota configuration ended SIGNOFF PASS.
+The riecomp configuration ended SIGNOFF OPEN: every row is met except
+model_settling, model_settling_range and model_small, which
+signoff/pending lists with their reason (section 1, Model). Every bench
+runs on the netlist that Magic extracts from the drawn ota (with wiring
+capacitance and the power-down devices), with bias and feedback as
+schematics, which are not drawn; the step bench adds the trim register as
+kit cells. The ota configuration labels its cmfb_pm rows "layout". The
+riecomp configuration (kind models) labels every analog row "met on the
+schematic", although each run's cell netlist (cells.spice in the run's
+folder) holds ota as extracted by Magic. That label is signoff's, and
+stands as an open 'tool:' item in signoff/pending. The datasheet (under
+doc/) gives the least, typical and greatest figure of every row from the
+same run. The tables further on that name the CI run of commit 0b07b94
+come from before the power-down devices. The run of 00c97ae picks the same
+trim codes, with the Q of each code at 27 C within 0.001 of that table.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | loop_pm | at least 60 deg | 70.46 deg | ff_hot, 85 C | extracted ota |
-| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5551 to 0.5633 | every corner | extracted ota |
-| cmfb_pm, worst code | at least 50 deg | 64.98 deg | ff_hot, 27 C | extracted ota (both configurations) |
-| settling, trimmed | at most 250 ns | 89.5 ns | ss_cold, 85 C | extracted ota |
-| thd, code 7, 1.6 Vpp measured | at most -66 dB | -77.19 dB | ss_cold, 85 C | extracted ota |
-| noise, worst code | at most 400 uV | 202.6 uV | ss_cold, 85 C | extracted ota (.noise) |
-| offset, sigma of 50 samples | at most 3 mV | 1.97 mV | tt | extracted ota |
-| supply_current | at most 1.2 mA | 0.322 mA | tt | extracted ota |
-| model_settling | at most 15 % | 22.28 %, missed | ff_hot | model against extracted ota |
+| trim_q, Q at the trimmed code | 0.5 to 0.6 | 0.5548 to 0.5632 | every corner | extracted ota |
+| cmfb_pm, worst code | at least 50 deg | 64.92 deg | ff_hot, 27 C | extracted ota (both configurations) |
+| settling, trimmed | at most 250 ns | 89.6 ns | ss_cold, 85 C | extracted ota |
+| thd, code 7, 1.6 Vpp measured | at most -66 dB | -71.69 dB | ff_hot, 85 C, 1.62 V | extracted ota |
+| noise, worst code | at most 400 uV | 202.7 uV | ss_cold, 85 C | extracted ota (.noise) |
+| offset, sigma of 50 samples | at most 3 mV | 1.66 mV | tt | extracted ota |
+| supply_current | at most 1.2 mA | 0.321 mA | tt | extracted ota |
+| model_settling | at most 15 % | 22.37 %, missed | ff_hot | model against extracted ota |
 | trim_agreement | at most 0 codes | 0 | every corner | tester's procedure on the extracted ota |
-| function_tt, settling at code 4 | at most 250 ns | 77.8 ns | tt | extracted ota, register cells |
-| function_gain | 1.98 to 2.02 | 1.9884 | ff_hot | extracted ota, register cells |
-| cmfb_startup | at most 20 mV | 3.00 mV | ff_hot | extracted ota |
+| function_tt, settling at code 4 | at most 250 ns | 78.1 ns | tt | extracted ota, register cells |
+| function_gain | 1.98 to 2.02 | 1.9892 | ff_hot | extracted ota, register cells |
+| cmfb_startup | at most 20 mV | 2.96 mV | ff_hot | extracted ota |
 | logic_bench, failures | 0 | 0 | | RTL, Icarus |
 | logic_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
 | flow_violations | 0 | 0 | | routed register |
 | flow_setup, slow corner | at least 0 ns | 13.30 ns | ss, 100 C, 1.60 V | routed register |
 | flow_hold, fast corner | at least 0 ns | 0.197 ns | ff, -40 C, 1.95 V | routed register |
-| thd_stretch | at most -72 dB | -77.19 dB | ss_cold, 85 C | extracted ota |
-| sndr_stretch | at least 64 dB | 65.10 dB | ff_hot | model |
-| cm_error (project), sigma of 50 samples | at most 12 mV | 10.22 mV | tt | extracted ota |
-| thd_vocm_high (project), vocm 0.936 V | at most -70 dB | -73.79 dB | ss_cold, 85 C | extracted ota |
+| thd_stretch | at most -72 dB | -77.21 dB | ss_cold, 85 C | extracted ota |
+| sndr_stretch | at least 64 dB | 65.11 dB | ff_hot | model |
+| cm_error (project), sigma of 50 samples | at most 12 mV | 8.92 mV | tt | extracted ota |
+| thd_vocm_high (project), vocm 0.936 V | at most -70 dB | -73.80 dB | ss_cold, 85 C | extracted ota |
 | layout_gate_pair (project) | at most 5 % | 3.60 % | | extracted ota |
 | layout_pairs (project) | at most 10 % | 9.46 % | inp-o1n against inn-o1p | extracted ota |
-| fullscale_settling (project) | at most 250 ns | 133.7 ns | ss_cold, 85 C | extracted ota |
+| fullscale_settling (project) | at most 250 ns | 134.0 ns | ss_cold, 85 C | extracted ota |
 | fullscale_swing (project) | 1.584 to 1.616 V | 1.5993 V | ff_hot, 85 C | extracted ota |
-| cmfb_crossover (project) | at most 0.5 | 0.427 | ff_hot, 85 C | extracted ota |
-| settling_small (project) | at most 250 ns | 72.4 ns | ss_cold, 85 C | extracted ota |
+| cmfb_crossover (project) | at most 0.5 | 0.428 | ff_hot, 85 C | extracted ota |
+| settling_small (project) | at most 250 ns | 72.5 ns | ss_cold, 85 C | extracted ota |
 | switch_ron (project) | at most 200 Ohm | 137.5 Ohm | ss_cold, 85 C | bench switch only |
 | thd_swing (project) | 1.584 to 1.616 V | 1.5994 V | ff_hot, 85 C | extracted ota |
 | thd_tracking (project) | at most 1 mV | 0.075 mV | ss_cold, 85 C | extracted ota |
 | startup_tracking (project) | at most 1 mV | 0.0003 mV | ss_cold | extracted ota |
 | trim_code (project) | 4 | 4 | every corner | extracted ota, register cells |
-| miller_span (project) | at least 1.65 | 2.586 | ff_hot | extracted ota |
+| miller_span (project) | at least 1.65 | 2.585 | ff_hot | extracted ota |
 | miller_step (project) | at most 1.27 | 1.235 | ss_cold | extracted ota |
 | miller_monotonic (project) | 0 | 0 | every corner | extracted ota |
 | miller_dnl (project) | at most 0.5 LSB | 0.055 LSB | ff_hot | extracted ota |
-| model_settling_range (project) | at most 15 % | 22.28 %, missed | ff_hot, 85 C | model against extracted ota |
-| model_small (project) | at most 15 % | 25.41 %, missed | tt, 27 C | model against extracted ota |
-| model_settle_time (project) | at most 200 ns | 70.4 ns | ss_cold | model |
-| model_sndr (project) | at least 64 dB | 65.10 dB | ff_hot | model |
-| powerdown_current (project) | at most 1 uA | 0.301 uA | ff_hot, 27 C | extracted ota (signoff sim, d94d22a) |
-| powerdown_wake (project) | at most 1000 ns | 309 ns | ss_cold, -40 C | extracted ota (signoff sim, d94d22a) |
+| model_settling_range (project) | at most 15 % | 22.37 %, missed | ff_hot, 85 C | model against extracted ota |
+| model_small (project) | at most 15 % | 25.13 %, missed | tt, 27 C | model against extracted ota |
+| model_settle_time (project) | at most 200 ns | 70.3 ns | ss_cold | model |
+| model_sndr (project) | at least 64 dB | 65.11 dB | ff_hot | model |
+| powerdown_current (project) | at most 1 uA | 0.301 uA | ff_hot, 27 C | extracted ota |
+| powerdown_wake (project) | at most 1000 ns | 309 ns | ss_cold, -40 C | extracted ota |
 
-The locked thd row now runs every corner at 1.62, 1.8 and 1.98 V. The
-figure above comes from the earlier row, which took each corner's own
-supply. At ff, 1.62 V, 85 C, where the top of the swing has the least
-headroom, the design review's run of the thd bench read -71.70 dB (finding
-G2, extracted core).
+The locked thd row runs every corner at 1.62, 1.8 and 1.98 V. Its worst
+point is ff, 1.62 V, 85 C, where the top of the swing has the least
+headroom (design review, finding G2). thd_stretch and thd_vocm_high take
+the corner's own supply.
 
 The specification asks for thd and noise on the schematic. Once ota has its
 layout, signoff simulates every bench on the extracted ota, so these two
@@ -355,8 +350,8 @@ temperature. model_settle_time holds the model's predicted settling to
 the plan's design target at the slowest corner (200 ns, riecomp
 architecture, section 6). model_sndr holds the model's SNDR to the
 stretch row's 64 dB as a judged row. The tester's smallest decision
-margins are 0.151 mV at tt, 0.428 mV at ss_cold and 0.105 mV at ff_hot
-(109 repeats there), against a reading noise of about 0.3 mV. Every open
+margins are 0.158 mV at tt, 0.430 mV at ss_cold and 0.103 mV at ff_hot
+(108 repeats there), against a reading noise of about 0.3 mV. Every open
 item left in signoff/pending is listed in section 4.
 
 ### Trim
@@ -432,9 +427,12 @@ The offset run (`signoff sim signoff/riecomp.toml offset --corner tt
 --samples 50`, summarised by benches/offset_summary.py) prints each
 sample's output common-mode error as well, and row cm_error holds its
 sigma over the 50 fixed-seed samples to 12 mV at every corner. In the CI
-run of commit 0b07b94 at tt it has a mean of 1.7 mV, a sigma of 10.22 mV and
-a worst sample of 23.2 mV (sample 12); the offset itself has a sigma of
-1.97 mV. `make cm-sigma` runs the same bench at ss_cold (ss, 1.62 V,
+run of commit 00c97ae at tt it has a mean of 2.2 mV, a sigma of 8.92 mV and
+a worst sample of 22.6 mV (sample 1), and the offset itself has a sigma of
+1.66 mV. The run of commit 0b07b94, before the power-down devices, read a
+sigma of 10.22 mV (worst sample 23.2 mV) and an offset sigma of 1.97 mV.
+The added devices change the netlist, and with it the draws of each
+sample, so the two runs are two different sets of 50 samples. `make cm-sigma` runs the same bench at ss_cold (ss, 1.62 V,
 -40 C): at commit e2bfc18 it read a mean of 2.2 mV, a sigma of 11.52 mV
 and a worst sample of 26.0 mV (sample 12). Before this design the review
 (finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at ss, -40 C,
@@ -447,7 +445,7 @@ reference of a 1:4 mirror. The mirror is now 1:1 (M11, M12 40/1, the
 loads' size), every PMOS of the mirror and the loads stands on a matched
 4.9 kOhm res_high_po source resistor, and the error pair runs at 20 uA a
 side with its degeneration halved, so that the common-mode crossover
-stays where it was (row cmfb_crossover, 0.427 at worst).
+stays where it was (row cmfb_crossover, 0.428 at worst).
 
 Row thd_vocm_high runs the thd bench at ss_cold, 85 C (1.62 V, where the
 top of the swing has the least headroom) with vocm 36 mV high (0.936 V,
@@ -563,9 +561,19 @@ One bench at one corner runs with `make bench BENCH=trim CORNER=ss_cold`.
 .ci/run installs the Debian and Python packages that these use and calls
 `make test`. It fails when signoff says FAIL, and passes on OPEN, when
 every missed row is listed in signoff/pending. On a clean clone of commit
-0b07b94, with an empty HOME, it took 9 min 58 s on 8 cores (38 min of CPU
-time), of which the riecomp configuration's spec check took 286 s and its
-faults 264 s. The 50 mV sweep at the tester's conditions depends on the
+00c97ae, with an empty HOME and a copy of the lock beside it, it took
+20 min 56 s on 8 cores (nproc 8) and 102 min of CPU time, of which the
+riecomp configuration's spec check took 668 s and its faults 488 s. At
+commit 0b07b94 it had taken 9 min 58 s and 38 min of CPU. Runs of single
+benches at tt with `signoff sim` on this machine give the main costs: the
+trim bench about 515 s of CPU (511 s before the power-down change and
+518 s after it), the model bench 450 s, the tester bench 150 s, the 13 thd
+points 315 s and the 3 powerdown points 40 s. The thd row at three
+supplies (37 thd points in place of 10), the powerdown bench and its fault
+account for about 15 min of the rise. The rest was not traced, and the
+CPU time of 0b07b94 was not measured again on this machine. The total is
+over the hour of CPU that a 2-core machine would allow, and stands in
+signoff/pending (ci_time). The 50 mV sweep at the tester's conditions depends on the
 corner alone, so the trim, tester and model benches of one run share it
 (simulated once per corner, in tester_sweeps beside the bench folders),
 and the model bench computes a corner's own temperature once, since it is
