@@ -114,21 +114,13 @@ def check_position(case, edge, reference):
 # Figures
 # ----------------------------------------------------------------------------
 
-def after(time, error, begin):
-    """The error from begin on, with its value at begin interpolated in front."""
-    inside = time > begin
-    times = np.concatenate(([begin], time[inside]))
-    errors = np.concatenate(([np.interp(begin, time, error)], error[inside]))
-    return times, errors
-
-
 def recovery(time, error, begin, band=BAND, hold=HOLD):
     """Time from begin after which |error| stays within band.
 
     The last band crossing is interpolated linearly. The record must end in
     band and stay there for at least hold, or it is too short to tell.
     """
-    times, errors = after(time, error, begin)
+    times, errors = measure.trace_from(time, error, begin)
     crossing = measure.band_entry(times, errors, band)
     if crossing is None:
         return 0.0
@@ -167,8 +159,8 @@ def case_figures(case, record, reference):
         signals[mode] = (combine(vectors["holdp"], vectors["holdn"])
                          - np.interp(time, reference_time, reference_value))
 
-    _, diff = after(time, signals["diff"], edge)
-    _, cm = after(time, signals["cm"], edge)
+    _, diff = measure.trace_from(time, signals["diff"], edge)
+    _, cm = measure.trace_from(time, signals["cm"], edge)
     return {
         "edge_us":        edge * 1e6,
         "before_mv":      abs(diff[0]) * 1e3,

@@ -236,9 +236,10 @@ proc draw {} {
     # on opposite ends, so the gates stay apart. The west finger is the
     # shunt, its gate the pfet's gate (t_kb), taken up on m2 from the
     # pfet's upper poly bar. The east finger is gated by en, which runs on
-    # m1 along the upper gate contacts and down beside Rz to its pin. The west stripe runs on its
-    # own m2 track to the riser of its plate, the east stripe rises to an m3
-    # strip of z fed from the sheet's strip under the row. The westernmost
+    # m1 along the upper gate contacts and down beside Rz to its pin. The
+    # west stripe runs on its own m2 track to the riser of its plate, the
+    # east stripe rises to an m3 strip of z fed from the sheet's strip
+    # under the row. The westernmost
     # unit takes the highest track, so no track crosses a stripe. The rings
     # tie to vss by an m1 strip from the top of xn2's ring. Offsets are
     # those of the generator's cell (w 1, nf 2): stripes at 0 and +-0.48,

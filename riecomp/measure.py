@@ -202,6 +202,14 @@ def read_vectors(path, names, complex_values=False):
 # Step response
 # ----------------------------------------------------------------------------
 
+def trace_from(time, value, begin):
+    """The record from begin on, with its value at begin interpolated in front."""
+    inside = time > begin
+    times = np.concatenate(([begin], time[inside]))
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside]))
+    return times, values
+
+
 def band_entry(times, errors, limit):
     """Time at which |errors| comes back within limit for the last time.
 
@@ -241,9 +249,8 @@ def settling_time(time, value, start, band=1e-3, initial=None, final=None):
     limit = band * abs(final - initial)
 
     # Error trace from the step
-    after = time > start
-    times = np.concatenate(([start], time[after]))
-    errors = np.concatenate(([np.interp(start, time, value)], value[after])) - final
+    times, errors = trace_from(time, value, start)
+    errors = errors - final
     crossing = band_entry(times, errors, limit)
     if crossing is None:
         return 0.0
