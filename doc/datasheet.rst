@@ -150,16 +150,19 @@ headroom. The power-down rows are described in section 7.
 
 .. include:: characteristics.rst
 
-Under mismatch the output common mode moves as well. Over 50 fixed-seed
-samples at tt (the offset bench of the same run, row cm_error) its error
-from vocm has a mean of 2.2 mV, a sigma of 8.92 mV (limit 12 mV) and a
-worst sample of 22.6 mV. At ss, 1.62 V, -40 C (`make cm-sigma` at commit
-e2bfc18, before the power-down devices) the sigma was 11.52 mV and the
-worst sample 26.0 mV. With vocm 36 mV high (three sigmas of the limit) at
-ss, 1.62 V, 85 C, THD at a measured 1.6 Vpp is -73.80 dB (row
-thd_vocm_high, at most -70 dB), against -77.21 dB at vocm = 0.9 V. The
-top of the swing has less headroom still at ff, 1.62 V, 85 C (section 4,
-thd row). There the design review read -69.24 dB with vocm 36 mV high
+Under mismatch the output common mode moves as well. Over 300 fixed-seed
+samples at tt (the offset bench, `signoff sim signoff/riecomp.toml offset
+--corner tt --samples 300` on commit 1b8464e with the extracted ota,
+summarised by benches/offset_summary.py) its error from vocm has a mean of
+1.2 mV, a sigma of 10.46 mV and a worst sample of 31.7 mV. Row cm_error
+holds the sigma of the first 50 of those samples to 12 mV at tt; in the
+table above they read 8.92 mV, low against the 300. At ss, 1.62 V, -40 C
+(`make cm-sigma`, 50 samples, at commit e2bfc18, before the power-down
+devices) the sigma was 11.52 mV and the worst sample 26.0 mV. With vocm
+36 mV high (three sigmas of the limit) at ss, 1.62 V, 85 C, THD at a
+measured 1.6 Vpp is -73.80 dB (row thd_vocm_high, at most -70 dB),
+against -77.21 dB at vocm = 0.9 V. The top of the swing has less headroom
+still at ff, 1.62 V, 85 C (section 4, thd row). There the design review read -69.24 dB with vocm 36 mV high
 (finding G2), which sign-off does not run yet and signoff/pending lists
 (headroom).
 

@@ -506,9 +506,10 @@ belongs to blocks not drawn yet.
      - serious
      - 1:1 mirror (M11, M12 40/1), matched 4.9 kOhm res_high_po source
        resistors under the loads and the mirror, the error pair at 20 uA
-       a side with its degeneration halved. Sigma 10.22 mV at tt, worst
-       sample 23.2 mV; 11.52 mV at ss, -40 C.
-     - row cm_error (sigma of 50 samples at most 12 mV, every corner);
+       a side with its degeneration halved. Sigma 10.46 mV at tt over
+       300 samples (commit 1b8464e), worst sample 31.7 mV; 11.52 mV at
+       ss, -40 C over 50 (commit e2bfc18).
+     - row cm_error (sigma of 50 samples at most 12 mV, at tt);
        `make cm-sigma` at ss_cold (run at commit e2bfc18); row
        thd_vocm_high
    * - D2

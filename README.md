@@ -423,20 +423,21 @@ thd_tracking and startup_tracking).
 
 ### Output common mode under mismatch
 
-The offset run (`signoff sim signoff/riecomp.toml offset --corner tt
---samples 50`, summarised by benches/offset_summary.py) prints each
-sample's output common-mode error as well, and row cm_error holds its
-sigma over the 50 fixed-seed samples to 12 mV at every corner. In the CI
-run of commit 00c97ae at tt it has a mean of 2.2 mV, a sigma of 8.92 mV and
-a worst sample of 22.6 mV (sample 1), and the offset itself has a sigma of
-1.66 mV. The run of commit 0b07b94, before the power-down devices, read a
-sigma of 10.22 mV (worst sample 23.2 mV) and an offset sigma of 1.97 mV.
-The added devices change the netlist, and with it the draws of each
-sample, so the two runs are two different sets of 50 samples. `make cm-sigma` runs the same bench at ss_cold (ss, 1.62 V,
--40 C): at commit e2bfc18 it read a mean of 2.2 mV, a sigma of 11.52 mV
-and a worst sample of 26.0 mV (sample 12). Before this design the review
-(finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at ss, -40 C,
-with a worst sample of -90.9 mV.
+The offset bench prints each sample's output common-mode error as well.
+Row cm_error holds its sigma over the 50 fixed-seed samples of the CI run
+to 12 mV at tt. Over 300 samples at tt (`signoff sim signoff/riecomp.toml
+offset --corner tt --samples 300`, summarised by benches/offset_summary.py,
+run on commit 1b8464e with the extracted ota) the error has a mean of
+1.2 mV, a sigma of 10.46 mV and a worst sample of 31.7 mV (sample 283),
+and the offset a sigma of 1.77 mV. The CI run's 50 samples (commit
+00c97ae) are the first 50 of these and read a sigma of 8.92 mV and a
+worst sample of 22.6 mV, low against the 300. `make cm-sigma` runs the same bench over 50 samples at
+ss_cold (ss, 1.62 V, -40 C): at commit e2bfc18, before the power-down
+devices, it read a mean of 2.2 mV, a sigma of 11.52 mV and a worst sample
+of 26.0 mV (sample 12). A sigma of 50 samples carries about 10 % standard
+error, and no row holds the error at any corner but tt. Before this design
+the review (finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at
+ss, -40 C, with a worst sample of -90.9 mV.
 
 The error is the current-ratio mismatch among the stage-1 tail, the split
 tails, the CMFB mirror and the loads, divided by the common-mode loop's
@@ -451,8 +452,8 @@ Row thd_vocm_high runs the thd bench at ss_cold, 85 C (1.62 V, where the
 top of the swing has the least headroom) with vocm 36 mV high (0.936 V,
 three sigmas of the 12 mV limit) and the outputs at a measured 1.6 Vpp:
 -73.79 dB (output_vpp 1.5993 V), against -70 dB, in the same run. At
-vocm = 0.9 V the same corner reads -77.19 dB. The worst sample's error
-(23.2 mV at tt, 26.0 mV at ss_cold) lies inside the 36 mV of the row.
+vocm = 0.9 V the same corner reads -77.19 dB. The worst of the 300
+samples at tt (31.7 mV) lies inside the 36 mV of the row.
 
 ### Crossings
 
