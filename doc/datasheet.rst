@@ -162,9 +162,9 @@ devices) the sigma was 11.52 mV and the worst sample 26.0 mV. With vocm
 36 mV high (three sigmas of the limit) at ss, 1.62 V, 85 C, THD at a
 measured 1.6 Vpp is -73.80 dB (row thd_vocm_high, at most -70 dB),
 against -77.21 dB at vocm = 0.9 V. The top of the swing has less headroom
-still at ff, 1.62 V, 85 C (section 4, thd row). There the design review read -69.24 dB with vocm 36 mV high
-(finding G2), which sign-off does not run yet and signoff/pending lists
-(headroom).
+still at ff, 1.62 V, 85 C (section 4, thd row). There the design review
+read -69.24 dB with vocm 36 mV high (finding G2), which sign-off does not
+run yet and signoff/pending lists (headroom).
 
 A SAR ADC's successive samples can sit a full scale apart. A step of the
 outputs from -0.8 V to +0.8 V differential, with the sampling capacitors

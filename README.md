@@ -424,20 +424,20 @@ thd_tracking and startup_tracking).
 ### Output common mode under mismatch
 
 The offset bench prints each sample's output common-mode error as well.
-Row cm_error holds its sigma over the 50 fixed-seed samples of the CI run
-to 12 mV at tt. Over 300 samples at tt (`signoff sim signoff/riecomp.toml
-offset --corner tt --samples 300`, summarised by benches/offset_summary.py,
-run on commit 1b8464e with the extracted ota) the error has a mean of
-1.2 mV, a sigma of 10.46 mV and a worst sample of 31.7 mV (sample 283),
-and the offset a sigma of 1.77 mV. The CI run's 50 samples (commit
-00c97ae) are the first 50 of these and read a sigma of 8.92 mV and a
-worst sample of 22.6 mV, low against the 300. `make cm-sigma` runs the same bench over 50 samples at
-ss_cold (ss, 1.62 V, -40 C): at commit e2bfc18, before the power-down
+Over 300 samples at tt (`signoff sim signoff/riecomp.toml offset --corner
+tt --samples 300`, summarised by benches/offset_summary.py, run on commit
+1b8464e with the extracted ota) the error has a mean of 1.2 mV, a sigma of
+10.46 mV and a worst sample of 31.7 mV (sample 283), and the offset a
+sigma of 1.77 mV. Row cm_error holds the sigma of the first 50 of these
+samples to 12 mV at tt; in the CI run of commit 00c97ae they read
+8.92 mV, with a worst sample of 22.6 mV, low against the 300. A sigma of
+50 samples carries about 10 % standard error, and no row holds the error
+at any corner but tt. `make cm-sigma` runs the same bench over 50 samples
+at ss_cold (ss, 1.62 V, -40 C): at commit e2bfc18, before the power-down
 devices, it read a mean of 2.2 mV, a sigma of 11.52 mV and a worst sample
-of 26.0 mV (sample 12). A sigma of 50 samples carries about 10 % standard
-error, and no row holds the error at any corner but tt. Before this design
-the review (finding D1) recorded a sigma of 24.2 mV at tt and 29.4 mV at
-ss, -40 C, with a worst sample of -90.9 mV.
+of 26.0 mV (sample 12). Before this design the review (finding D1)
+recorded a sigma of 24.2 mV at tt and 29.4 mV at ss, -40 C, with a worst
+sample of -90.9 mV.
 
 The error is the current-ratio mismatch among the stage-1 tail, the split
 tails, the CMFB mirror and the loads, divided by the common-mode loop's
